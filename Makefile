@@ -4,11 +4,12 @@ VENV := build/venv
 PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
-.PHONY: venv typ check test signoff design-runs design-delay-cell design-amp design-clkgen \
+.PHONY: venv typ check test signoff layout design-runs design-delay-cell design-amp design-clkgen \
 	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu clean
 
 venv: $(VENV)/.done
@@ -30,7 +31,18 @@ test: venv
 signoff: venv
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-check: test signoff
+check: test layout signoff
+
+# drawn core: Magic over the kit's device generators, GDS into build/layout
+LAYOUTS := bgr_bjt bgr_res bgr_amp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # design runs outside sign-off, recorded in design/results
 design-delay-cell:

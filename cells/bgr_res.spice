@@ -2,10 +2,10 @@
 * Written by cells/gen_bgr_res.py; edit the script, not this file.
 .subckt bgr_res va vb vx vr va_t vb_t vss
 
-* R1a and R1b, 10 units, amplifier taps 8 units above vss
-XR1a_01 va r1a_1 vss sky130_fd_pr__res_high_po w=1.41 l=170
-XR1a_02 r1a_1 va_t vss sky130_fd_pr__res_high_po w=1.41 l=170
-XR1a_03 va_t r1a_3 vss sky130_fd_pr__res_high_po w=1.41 l=170
+* R1a and R1b, 10 units, amplifier taps 9 units above vss
+XR1a_01 va va_t vss sky130_fd_pr__res_high_po w=1.41 l=170
+XR1a_02 va_t r1a_2 vss sky130_fd_pr__res_high_po w=1.41 l=170
+XR1a_03 r1a_2 r1a_3 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1a_04 r1a_3 r1a_4 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1a_05 r1a_4 r1a_5 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1a_06 r1a_5 r1a_6 vss sky130_fd_pr__res_high_po w=1.41 l=170
@@ -13,9 +13,9 @@ XR1a_07 r1a_6 r1a_7 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1a_08 r1a_7 r1a_8 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1a_09 r1a_8 r1a_9 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1a_10 r1a_9 vss vss sky130_fd_pr__res_high_po w=1.41 l=170
-XR1b_01 vb r1b_1 vss sky130_fd_pr__res_high_po w=1.41 l=170
-XR1b_02 r1b_1 vb_t vss sky130_fd_pr__res_high_po w=1.41 l=170
-XR1b_03 vb_t r1b_3 vss sky130_fd_pr__res_high_po w=1.41 l=170
+XR1b_01 vb vb_t vss sky130_fd_pr__res_high_po w=1.41 l=170
+XR1b_02 vb_t r1b_2 vss sky130_fd_pr__res_high_po w=1.41 l=170
+XR1b_03 r1b_2 r1b_3 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1b_04 r1b_3 r1b_4 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1b_05 r1b_4 r1b_5 vss sky130_fd_pr__res_high_po w=1.41 l=170
 XR1b_06 r1b_5 r1b_6 vss sky130_fd_pr__res_high_po w=1.41 l=170

@@ -6,7 +6,9 @@ UNIT = "sky130_fd_pr__res_high_po w=1.41 l=170"
 # R3 units are 2.7 % short to set 0.600 V with whole-unit R1/R0 ratios
 R3_UNIT = "sky130_fd_pr__res_high_po w=1.41 l=165.5"
 R1_UNITS = 10
-R1_TAP = 8
+# taps at 0.9 of R1: at fs, 85 C the pair's source sits only 70 mV above the load's
+# Vgs with taps at 0.8, and the extra 58 mV at the gates keeps 54 mV of Vds - Vdsat
+R1_TAP = 9
 R0_UNITS = 1
 R3_UNITS = 5
 DUMMIES = 2
