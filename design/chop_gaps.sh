@@ -10,7 +10,7 @@ mkdir -p "$run" "$design/results"
 python3 "$design/header.py" tt > "$run/header.sp"
 {
     echo ".include header.sp"
-    for cell in bgr_bjt bgr_res bgr_mirror bgr_core bgr_amp bgr_startup bgr_clkgen bgr_filter bgr_top; do
+    for cell in bgr_bjt bgr_res bgr_mirror bgr_core bgr_amp bgr_startup bgr_delay bgr_clkgen bgr_filter bgr_top; do
         echo ".include $cells/$cell.spice"
     done
 } > "$run/setup.sp"

@@ -1,4 +1,5 @@
 * bgr_clkgen testbench
+.include ../cells/bgr_delay.spice
 .include ../cells/bgr_clkgen.spice
 
 * iptat, tok and tstop come from run_clkgen.sh

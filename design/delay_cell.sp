@@ -1,4 +1,5 @@
 * bgr_delay step response
+.include ../cells/bgr_delay.spice
 .include ../cells/bgr_clkgen.spice
 
 * iptat comes from run_delay_cell.sh

@@ -1,31 +1,37 @@
 #!/usr/bin/env bash
-# Saturation margins of bgr_top in both static phases at ss_cold, ff_hot and sf/1.8 V/85 C.
+# Saturation margins of bgr_top in both static phases at the 45 crossings of process,
+# supply and temperature (typical resistors and capacitors).
 set -euo pipefail
 design=$(cd "$(dirname "$0")" && pwd)
-cells=$design/../cells
+root=$(cd "$design/.." && pwd)
 run=${RUN_DIR:-/tmp/hg_runs}/headroom
 out=$design/results/headroom.txt
+jobs=${JOBS:-6}
 mkdir -p "$run" "$design/results"
 
-for corner in ss_cold ff_hot sf85; do
-    for phase in A B; do
-        dir=$run/${corner}_$phase
+for process in tt ss ff sf fs; do
+  for vdd in 1.62 1.8 1.98; do
+    for temp in -40 27 85; do
+      for phase in A B; do
+        dir=$run/${process}_${vdd}_${temp}_$phase
         mkdir -p "$dir"
-        python3 "$design/header.py" "$corner" > "$dir/header.sp"
+        python3 "$design/header.py" custom --process $process --vdd $vdd --temp $temp > "$dir/header.sp"
         {
             echo ".include header.sp"
-            for cell in bgr_bjt bgr_res bgr_mirror bgr_core bgr_amp bgr_startup bgr_clkgen bgr_filter bgr_top; do
-                echo ".include $cells/$cell.spice"
+            for cell in bgr_bjt bgr_res bgr_mirror bgr_core bgr_amp bgr_startup bgr_delay bgr_clkgen bgr_filter bgr_top; do
+                echo ".include $root/cells/$cell.spice"
             done
             if [ $phase = A ]; then echo ".param clk_level=1"; else echo ".param clk_level=0"; fi
-            # every node's nodeset, filled from the deck's own power-up transient
-            echo ".include $design/../benches/static_start.inc"
+            echo ".include $root/benches/static_start.inc"
+            printf '.control\nsetcs sourcepath = ( $sourcepath %s )\n.endc\n' "$root"
         } > "$dir/setup.sp"
         (cd "$dir" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b "$design/headroom.sp" > log.txt 2>&1 || true) &
+        while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do sleep 0.5; done
+      done
     done
-    # two ngspice processes at a time
-    wait
+  done
 done
+wait
 
 python3 - "$run" "$out" <<'EOF'
 import pathlib
@@ -47,9 +53,12 @@ by_construction = {
     ("clkgen", "xmtb1"): "lower unit of the two-unit series tail source",
 }
 
-summary, table, faults, expected = [], [], [], []
+summary, faults, expected_worst = [], [], {}
 total_cpu = 0.0
-for corner in ("ss_cold", "ff_hot", "sf85"):
+crossings = [f"{p}_{v}_{t}" for p in ("tt", "ss", "ff", "sf", "fs")
+             for v in ("1.62", "1.8", "1.98") for t in ("-40", "27", "85")]
+worst_crossing, worst_device = {}, {}
+for corner in crossings:
     for phase in "AB":
         name = f"{corner}_{phase}"
         log = (run / name / "log.txt").read_text()
@@ -65,7 +74,7 @@ for corner in ("ss_cold", "ff_hot", "sf85"):
         stepping = "gmin stepping" in log.lower() or "source stepping" in log.lower()
         live = node.get("bias_ok", 0) > 0.9 * node.get("vdd", 1) and node.get("leg_ua", 0) > 1.5
         state = "FAILED, transient op" if fallback else ("live" if live else "NOT LIVE")
-        summary.append(f"{corner:8s} {phase:5s} {node.get('vref', 0):9.6f} {node.get('vg', 0):7.4f} "
+        summary.append(f"{corner:14s} {phase:5s} {node.get('vref', 0):9.6f} {node.get('vg', 0):7.4f} "
                        f"{node.get('va', 0):7.4f} {node.get('leg_ua', 0):7.3f} {node.get('idd_ua', 0):7.2f} "
                        f"{node.get('bias_ok', 0):7.3f}  {'gmin' if stepping else 'newton':11s} {state:8s} {cpu:6.1f}")
         if fallback or not live:
@@ -95,36 +104,45 @@ for corner in ("ss_cold", "ff_hot", "sf85"):
                     status = "triode"
                     entry = f"{corner} phase {phase}, {block} {device}: {1e3 * margin:.1f} mV"
                     if key in by_construction:
-                        expected.append(f"{entry} ({by_construction[key]})")
+                        held = (margin, corner, phase)
+                        expected_worst[key] = min(expected_worst.get(key, held), held)
                     else:
                         faults.append(entry)
-            table.append(f"{corner:8s} {phase:5s} {block:8s} {device:7s} {role:7s} {1e3 * vgs:7.1f} "
-                         f"{1e3 * vds:7.1f} {1e3 * vdsat:7.1f} {margin_text:>7s} {status:6s} {mark}")
+            if role == "analog" and key not in by_construction:
+                entry = (margin, corner, phase, block, device)
+                worst_crossing[corner] = min(worst_crossing.get(corner, entry), entry)
+                worst_device[key] = min(worst_device.get(key, entry), entry)
 
 lines = [
     "Written by design/headroom.sh",
     "",
     "bgr_top operating point in each static phase (clock held high for phase A, low for",
-    "phase B), schematic, ngspice 45, one thread, reltol 1e-5, rshunt 1e12. Every node's",
-    "nodeset comes from a 100 us power-up transient in the held phase at the same corner, as in",
-    "the sign-off benches (benches/gen_static_start.py).",
+    "phase B) at tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V, -40, 27 and 85 C, typical",
+    "resistors and capacitors, schematic, ngspice 45, one thread, reltol 1e-5, rshunt 1e12.",
+    "Every node's nodeset comes from a 100 us power-up transient in the held phase at the",
+    "same crossing, as in the sign-off benches (benches/static_start).",
     "",
     "Operating points (V, uA)",
-    "corner   phase vref      vg      va      leg_ua  idd_ua  bias_ok  convergence state     cpu_s",
+    "crossing       phase vref      vg      va      leg_ua  idd_ua  bias_ok  convergence state     cpu_s",
     *summary,
-    f"CPU time, six runs: {total_cpu:.1f} s",
+    f"CPU time, {len(summary)} runs: {total_cpu:.1f} s",
     "",
     "Margins below 50 mV that need attention",
     *(faults or ["none"]),
     "",
     "Margins below 50 mV by construction",
-    *(expected or ["none"]),
+    *(f"{b} {d}: {1e3 * m:.1f} mV at worst ({c}, phase {ph}), {by_construction[(b, d)]}"
+      for (b, d), (m, c, ph) in expected_worst.items()),
     "",
-    "Device table in mV. Margin is |Vds| - |Vdsat| for devices that must stay saturated.",
-    "Switches and logic give their state (on or off from the gate line) and |Vds| instead.",
-    "corner   phase block    device  role        vgs     vds   vdsat  margin status",
-    *table,
+    "Smallest margin at each crossing in mV, |Vds| - |Vdsat| over every device that must",
+    "stay saturated (switches, logic and the two devices above left out), both phases",
+    "crossing       margin  phase block    device",
+    *(f"{c:14s} {1e3 * m:7.1f}  {ph:5s} {b:8s} {d}" for c, (m, _, ph, b, d) in worst_crossing.items()),
+    "",
+    "Smallest margin of each device over the 45 crossings and both phases, in mV",
+    "block    device   margin  crossing       phase",
+    *(f"{b:8s} {d:8s} {1e3 * m:6.1f}  {c:14s} {ph}" for (m, c, ph, b, d) in sorted(worst_device.values())),
 ]
 out.write_text("\n".join(lines) + "\n")
 EOF
-cat "$out"
+sed -n '/Margins below/,/^$/p' "$out"

@@ -22,7 +22,7 @@ simulate() {
         echo ".include header.sp"
         for cell in bgr_bjt bgr_res bgr_mirror bgr_core; do echo ".include $cells/$cell.spice"; done
         echo ".include bgr_amp.spice"
-        for cell in bgr_startup bgr_clkgen bgr_filter bgr_top; do echo ".include $cells/$cell.spice"; done
+        for cell in bgr_startup bgr_delay bgr_clkgen bgr_filter bgr_top; do echo ".include $cells/$cell.spice"; done
         if [ "$phase" = A ]; then echo ".param clk_level=1"; else echo ".param clk_level=0"; fi
         echo ".param tramp=$ramp"
     } > "$dir/setup.sp"
