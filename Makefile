@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
-.PHONY: venv typ check test signoff layout design-runs design-delay-cell design-amp design-clkgen \
+.PHONY: venv typ check test signoff layout corners mc design-runs design-delay-cell design-amp design-clkgen \
 	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu clean
 
 venv: $(VENV)/.done
@@ -43,6 +43,17 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# every crossing of process, supply and temperature, and fixed-seed mismatch at tt
+SEED ?= 7
+SAMPLES ?= 100
+JOBS ?= 6
+
+corners: venv
+	$(PYTHON) design/corners.py --jobs $(JOBS)
+
+mc: venv
+	$(PYTHON) design/mc.py --seed $(SEED) --samples $(SAMPLES) --jobs $(JOBS)
 
 # design runs outside sign-off, recorded in design/results
 design-delay-cell:

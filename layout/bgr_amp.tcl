@@ -24,12 +24,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc hwire {layer y x1 x2 {width 0.3}} {
+proc hwire {layer y x1 x2 {width 0.4}} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc vwire {layer x y1 y2 {width 0.3}} {
+proc vwire {layer x y1 y2 {width 0.4}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
@@ -55,29 +55,27 @@ proc tag {net layer x y {port 0}} {
     if {$port} {port make}
 }
 
-# device placement
-# NMOS are drawn with gate contacts on top only, which moves the device
-# 0.155 um down inside its ring. PMOS keep both rows of gate contacts.
+# device placement, with the geometry the wiring needs
+# Gate contacts are drawn on top only unless botc is given. That moves the
+# device down inside its ring by 0.155 um (NMOS) or 0.18 um (PMOS). The
+# offsets below were read from the generator's output.
 proc mos {name type w l nf x y args} {
     global dev
-    if {$type eq "nfet"} {lappend args botc 0}
+    if {![dict exists $args botc]} {dict set args botc 0}
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8_lvt \
         w $w l $l nf $nf {*}$args]
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
-    set pitch [expr {$l + 0.29}]
-    if {$type eq "nfet"} {
-        set shift -0.155
-        set pad [expr {$w / 2.0 + 0.275}]
-        set ring [expr {$w / 2.0 + 0.63}]
-    } else {
-        set shift 0.0
-        set pad [expr {$w / 2.0 + 0.32}]
-        set ring [expr {$w / 2.0 + 0.83}]
+    switch $type[dict get $args botc] {
+        nfet0 {lassign {-0.155 0.275 0.63} shift pad_gap ring_gap}
+        pfet0 {lassign {-0.18 0.32 0.655} shift pad_gap ring_gap}
+        pfet1 {lassign {0.0 0.32 0.83} shift pad_gap ring_gap}
     }
+    set pitch [expr {$l + 0.29}]
     set dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
         bottom [expr {$y + $shift - $w / 2.0}] top [expr {$y + $shift + $w / 2.0}] \
-        pad [expr {$y + $shift + $pad}] ring $ring \
+        pad [expr {$y + $shift + $w / 2.0 + $pad_gap}] \
+        ring [expr {$w / 2.0 + $ring_gap}] \
         side [expr {$nf * $pitch / 2.0 + 0.57}]]
 }
 
@@ -152,7 +150,7 @@ proc switch_gate {name y} {
     via $x $y 1 2
 }
 
-# generators
+# top cell
 
 cellname create bgr_amp
 load bgr_amp
@@ -161,12 +159,14 @@ snap internal
 # second-stage pull-down and first-stage load, w = 16 um fingers
 # Each row has a grounded dummy finger at both ends.
 set x_pull [expr {$axis + 34.2}]
-mos XML nfet 16 2 10 $axis $y_load viagb 100 viagl 100
+mos XML nfet 16 2 10 $axis $y_load viagb 100
 mos XMN2 nfet 16 2 18 $x_pull $y_load viagb 100
 
-# cascodes
-mos XMC1 nfet 4 1 2 [expr {$axis - 2.0}] $y_casc viagb 100
-mos XMC2 nfet 4 1 2 [expr {$axis + 2.0}] $y_casc viagb 100
+# cascodes, their rings sharing one side on the axis
+set x_d1 [expr {$axis - 1.86}]
+set x_d2 [expr {$axis + 1.86}]
+mos XMC1 nfet 4 1 2 $x_d1 $y_casc viagb 100
+mos XMC2 nfet 4 1 2 $x_d2 $y_casc viagb 100
 mos XMC3 nfet 4 1 8 $x_pull $y_casc viagb 100
 
 # output chopper, mirrored about the axis
@@ -176,30 +176,32 @@ foreach {name slot} {XSO3 -1.5 XSO2 -0.5 XSO4 0.5 XSO1 1.5} {
 }
 
 # input pair: ABBA, two fingers of 10.5 um per slot, a dummy at each end
-mos XM12 pfet 10.5 0.35 10 $axis $y_pair viagb 100 viagl 100 viagr 100
+mos XM12 pfet 10.5 0.35 10 $axis $y_pair viagl 100 viagr 100
 
 # tail and second-stage load share one row: vg cs vg
 set x_load $x_pull
 set y_load2 [expr {$y_pair + 3.5}]
-mos XMTP pfet 4 8 6 $x_load $y_load2 viagl 100
+mos XMTP pfet 4 8 6 $x_load $y_load2 botc 1 viagl 100
 set x_diode [expr {$x_load + 30.2}]
-mos XMPD pfet 2 4 1 $x_diode [expr {$y_pair + 4.5}] viagr 100
+mos XMPD pfet 2 4 1 $x_diode [expr {$y_pair + 4.5}] botc 1 viagr 100
 
 # input chopper and its half-size dummies, mirrored about the axis
-foreach {name w slot} {
-    XDI4 0.5 -3.5 XDI1 0.5 -2.5 XSI4 1 -1.5 XSI1 1 -0.5
-    XSI2 1 0.5 XSI3 1 1.5 XDI2 0.5 2.5 XDI3 0.5 3.5
-} {
-    mos $name nfet $w 0.15 1 [expr {$axis + $slot * $pitch_sw}] $y_in viagl 100 viagr 100
+# The dummies' shorter rings must not overlap the switches' rings, so they
+# stand 0.3 um apart.
+foreach {name slot} {XSI4 -1.5 XSI1 -0.5 XSI2 0.5 XSI3 1.5} {
+    mos $name nfet 1 0.15 1 [expr {$axis + $slot * $pitch_sw}] $y_in viagl 100 viagr 100
+}
+foreach {name slot} {XDI4 -3.8 XDI1 -2.8 XDI2 2.8 XDI3 3.8} {
+    mos $name nfet 0.5 0.15 1 [expr {$axis + $slot * $pitch_sw}] $y_in viagl 100 viagr 100
 }
 
 # bias diode bank and vbp feed in one row: M D D M M D D M M
-set x_bank [expr {$axis + 44.9}]
-mos XMNB nfet 0.5 8 9 $x_bank $y_bank viagb 100 viagl 100
+set x_bank [expr {$axis + 45.4}]
+mos XMNB nfet 0.5 8 9 $x_bank $y_bank viagb 100
 
-# bias unit in its own n-well at sb
+# bias unit in its own n-well at sb, drain on the left stripe
 set x_bias [expr {$axis + 56.1}]
-mos XMPB pfet 5 10 1 $x_bias $y_bias viagl 100 viagt 100
+mos XMPB pfet 5 10 1 $x_bias $y_bias botc 1 viagr 100
 
 # bias resistors: six half units folded along the top edge
 set x_rb [expr {$axis + 30.0}]
@@ -263,7 +265,8 @@ via $x_pull [expr {$y_casc + 0.8}] 2 3
 vwire m3 $x_pull [expr {$y_load + 3.0}] [expr {$y_casc + 0.8}]
 via $x_pull [expr {$y_load + 3.0}] 2 3
 
-set x_vg [expr {$axis + 56.1}]
+# vg keeps 1.34 um from the capacitor's plate
+set x_vg [expr {$axis + 55.5}]
 track XMC3 [expr {$y_casc - 1.0}] {1 3 5 7} {} $x_vg
 via $x_vg [expr {$y_casc - 1.0}] 2 3
 
@@ -302,10 +305,10 @@ via $x_nl $y_nl 2 3
 vwire m3 $x_nl [get XML pad] $y_nl
 via $x_nl [get XML pad] 1 3
 
-hwire m2 $y_d1 [expr {$axis - 2.0}] [sd XSO2 0]
-hwire m2 $y_d2 [sd XSO4 1] [expr {$axis + 2.0}]
-via [expr {$axis - 2.0}] $y_d1 2 3
-via [expr {$axis + 2.0}] $y_d2 2 3
+hwire m2 $y_d1 $x_d1 [sd XSO2 0]
+hwire m2 $y_d2 [sd XSO4 1] $x_d2
+via $x_d1 $y_d1 2 3
+via $x_d2 $y_d2 2 3
 
 set x_n2 [finger XMN2 2]
 hwire m2 $y_n2 [sd XSO2 1] $x_rz
@@ -331,10 +334,10 @@ track XM12 $y_cs {0 1 3 5 7 9 10} {} [sd XMTP 3]
 via [sd XMTP 3] $y_cs 1 2
 track XM12 $y_pd1 {2 8} [expr {$axis - 2.185}] [expr {$axis + 2.185}]
 track XM12 $y_pd2 {4 6} {} [expr {$axis + 2.185}]
-via [expr {$axis - 2.0}] $y_pd1 2 3
-via [expr {$axis + 2.0}] $y_pd2 2 3
-vwire m3 [expr {$axis - 2.0}] [expr {$y_casc + 1.0}] $y_pd1
-vwire m3 [expr {$axis + 2.0}] [expr {$y_casc + 1.0}] $y_pd2
+via $x_d1 $y_pd1 2 3
+via $x_d2 $y_pd2 2 3
+vwire m3 $x_d1 [expr {$y_casc + 1.0}] $y_pd1
+vwire m3 $x_d2 [expr {$y_casc + 1.0}] $y_pd2
 
 # end dummies and the well ring at cs
 dummy_tie XM12 0 0
@@ -400,6 +403,8 @@ vwire m3 $x_phi1 $y_phi1 $y_iphi1
 vwire m3 $x_phi2 $y_phi2 $y_iphi2
 
 hwire m1 $y_in [expr {$axis - 12.0}] [expr {[get XDI4 x] - 0.79}] 0.23
+hwire m1 $y_in [expr {[get XDI1 x] + 0.79}] [expr {[get XSI4 x] - 0.79}] 0.23
+hwire m1 $y_in [expr {[get XSI3 x] + 0.79}] [expr {[get XDI2 x] - 0.79}] 0.23
 
 # tail, second-stage load and vbp diode
 # XMTP stripes: vdd c0 c2 c4 c6, vg c1 c5, cs c3
@@ -436,7 +441,7 @@ vwire m3 $x_vbp $y_vbp $y_bvbp
 via $x_vbp $y_vbp 1 3
 
 # nb from the bank down to the cascode gates
-set x_nb [expr {$axis + 8.5}]
+set x_nb [expr {$axis + 9.0}]
 via $x_nb [get XMNB pad] 1 3
 vwire m3 $x_nb $y_nb [get XMNB pad]
 via $x_nb $y_nb 1 3
@@ -446,11 +451,11 @@ set x_bring [expr {$x_bank - [get XMNB side]}]
 vwire m1 $x_bring [expr {$y_bank - [get XMNB ring]}] [expr {$y_rb - 2.815}] 0.23
 
 # bias unit: source and well sb, drain nb, gate vg
-set x [expr {$x_bias - [get XMPB side]}]
-rect m1 [expr {$x - 0.115}] [expr {$y_bias - 0.2}] [expr {[sd XMPB 0] + 0.115}] [expr {$y_bias + 0.2}]
-via [sd XMPB 1] $y_bias 1 3
-vwire m3 [sd XMPB 1] [get XMNB pad] $y_bias
-via [sd XMPB 1] [get XMNB pad] 1 3
+set x_well [expr {$x_bias + [get XMPB side]}]
+rect m1 [expr {[sd XMPB 1] - 0.115}] [expr {$y_bias - 0.2}] [expr {$x_well + 0.115}] [expr {$y_bias + 0.2}]
+via [sd XMPB 0] $y_bias 1 3
+vwire m3 [sd XMPB 0] [get XMNB pad] $y_bias
+via [sd XMPB 0] [get XMNB pad] 1 3
 set y_gb [expr {$y_bias - 2.5 - 0.32}]
 vwire m3 $x_vg [expr {$y_cap - 0.2}] $y_gb
 via $x_vg $y_gb 1 3
@@ -470,8 +475,8 @@ foreach {k1 k2 x} [list 1 2 $x_right 3 4 $x_right 0 1 $x_left 2 3 $x_left 4 5 $x
 }
 set x_out [expr {$x_rb + 42.8}]
 hwire m1 [unit_y 5] [expr {$x_rb + 41.0}] [expr {$x_out + 0.115}] 0.25
-vwire m1 $x_out [expr {$y_bias + 3.33}] [unit_y 5] 0.23
-hwire m1 [expr {$y_bias + 3.33}] [expr {$x_bias + 5.0}] [expr {$x_out + 0.115}] 0.23
+vwire m1 $x_out [expr {$y_bias + 2.0}] [unit_y 5] 0.23
+hwire m1 [expr {$y_bias + 2.0}] $x_well [expr {$x_out + 0.115}] 0.23
 set x_vdd [expr {$axis + 73.6}]
 hwire m1 [unit_y 0] [expr {$x_rb + 41.0}] [expr {$x_vdd + 0.16}] 0.25
 via $x_vdd [unit_y 0] 1 3
@@ -506,7 +511,7 @@ tag phi2b m2 [expr {$axis - 8.5}] $y_iphi2b 1
 # inner nets
 tag sb1 m1 $x_right [expr {([unit_y 1] + [unit_y 2]) / 2.0}]
 tag sb2 m1 $x_right [expr {([unit_y 3] + [unit_y 4]) / 2.0}]
-tag sb m1 $x_out [expr {$y_bias + 4.0}]
+tag sb m1 $x_out [expr {$y_bias + 3.0}]
 tag nb m1 [expr {$axis + 10.0}] $y_nb
 tag cs m2 [expr {$axis + 6.0}] $y_cs
 tag g1 m2 [expr {$axis - 4.0}] $y_g1
@@ -521,6 +526,6 @@ tag m3 m2 [expr {$x_pull + 1.0}] [expr {$y_load + 3.0}]
 tag nz m4 [expr {$x_cap + 5.0}] $y_rz_bot
 
 select top cell
-save bgr_amp
+writeall force
 gds write bgr_amp.gds
 quit -noprompt
