@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
 .PHONY: venv typ check test signoff layout corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu clean
+	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty clean
 
 venv: $(VENV)/.done
 
@@ -83,8 +83,11 @@ design-chop-gaps:
 design-bench-cpu:
 	bash design/bench_cpu.sh
 
+design-duty: venv
+	bash design/duty.sh
+
 design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom \
-	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu
+	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty
 
 clean:
 	rm -rf build

@@ -6,10 +6,8 @@ hoyden-gap chopped transient: Vref, ripple, supply current, chopping
 * powerup=1 ramps the supply from 0 for the power-up transients, 0 starts it at vdd
 .param clk_level=1 chopping=0 powerup=1 filter_start=0.6 clamp=0
 
-* design runs only: the clock's duty cycle, and an offset planted on one side of the
-* amplifier's input pair (schematic only, see benches/plant_pair)
-.param duty=0.5 plant_pair=0
-.csparam plant_pair={plant_pair}
+* design runs only: the clock's duty cycle
+.param duty=0.5
 
 * supply and 200 kHz chop clock through its source impedance
 Vdd vdd 0 dc {vdd} PWL(0 {vdd*(1-powerup)} 1u {vdd})
@@ -44,7 +42,6 @@ foreach phase a b
   alterparam clk_level = $&level
   reset
   benches/static_start
-  benches/plant_pair
   save all
   op
   let bias_point = v(bias_ok)
@@ -65,7 +62,6 @@ alterparam chopping=1
 alterparam powerup=0
 alterparam filter_start = $vref_static
 reset
-benches/plant_pair
 save v(xdut.vr)
 tran 10n 50u 0 20n
 meas tran vr_chopped avg v(xdut.vr) from=25u to=50u
@@ -75,7 +71,6 @@ meas tran vr_chopped avg v(xdut.vr) from=25u to=50u
 alterparam filter_start = $&vr_chopped
 alterparam clamp = 1
 reset
-benches/plant_pair
 save v(vref) v(xdut.vr) v(xdut.phi1) v(xdut.phi2) i(vdd)
 tran 10n 150u 0 20n
 wrdata tran.txt v(vref) v(xdut.vr) v(xdut.phi1) v(xdut.phi2) i(vdd)

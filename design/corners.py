@@ -8,6 +8,7 @@ import argparse
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -44,6 +45,21 @@ def run(bench, corners, at, out, jobs, extra=()):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return cpu, time.time() - start, code
+
+
+def planted_cells(folder):
+    """A copy of cells/ with PLANT volts in series with the gates of the input device on the
+    inp side of bgr_amp (both fingers), as in the design review's ripple check."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (ROOT / "cells").glob("*.spice"):
+        shutil.copy(path, folder / path.name)
+    amp = (ROOT / "cells/bgr_amp.spice").read_text()
+    planted, count = re.subn(r"^(XM1[ab] d1) g1 ", r"\1 g1p ", amp, flags=re.M)
+    if count != 2:
+        raise SystemExit(f"corners: found {count} input devices on g1 in bgr_amp, not 2")
+    planted = planted.replace(".ends bgr_amp", f"Vplant g1p g1 {PLANT}\n.ends bgr_amp")
+    (folder / "bgr_amp.spice").write_text(planted)
+    return folder
 
 
 def figures(folder):
@@ -103,21 +119,23 @@ def main():
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--out", default="build/corners")
     parser.add_argument("--reuse", action="store_true", help="tabulate the last runs without running")
+    parser.add_argument("--benches", default="op,psrr,nocgen,tran,drift", help="which to run, with commas")
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
     crossing = {"vdd": SUPPLIES, "temp": TEMPERATURES}
+    planted = planted_cells(out / "planted_cells").relative_to(ROOT)
     plan = [
         ("op", crossing, ()),
         ("psrr", crossing, ()),
         ("nocgen", crossing, ()),
-        ("tran", {**crossing, "plant_pair": [str(PLANT)]}, ()),
+        ("tran", crossing, ("-D", f"cells={planted}")),
         ("drift", {"vdd": SUPPLIES}, ()),
     ]
     cpu = {}
     for bench, at, extra in plan:
-        if args.reuse:
+        if args.reuse or bench not in args.benches.split(","):
             continue
         seconds, wall, code = run(bench, PROCESSES, at, out / bench, args.jobs, extra)
         cpu[bench] = (seconds, wall, code)
@@ -171,8 +189,9 @@ def main():
         "1.98 V) and temperature (-40, 27, 85 C), with typical resistors and capacitors, through",
         f"signoff sim {CONFIG} --schematic --samples 0. Every figure is schematic.",
         "vref static is op's mean of the two static phases, clean. The tran runs carry 12 mV",
-        "planted on the inp side of the amplifier's input pair (benches/plant_pair), so that",
-        "there is an offset to chop: vref chopped, ripple and idd come from those runs, and",
+        "in series with the gates of the inp-side input device of bgr_amp (a planted copy of",
+        "the cells), so that there is an offset to chop: vref chopped, ripple and idd come from",
+        "those runs, and",
         "ripple is read from the run's waveform with the tran bench's own measurement over the",
         "same 20 periods. vr-vref is the difference of the window means of vr and vref; where",
         "it is over 0.2 mV the sign-off bench itself gives no vref or ripple figure, and the",

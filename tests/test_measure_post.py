@@ -250,3 +250,17 @@ def test_startup_bias_not_ok(tmp_path, wrdata, post):
     assert returncode == 0
     assert "vref_v" in figures and "settle_us" not in figures
     assert "bias_ok" in stderr
+
+
+def test_drift_phase_b_swept_from_hot_to_cold(tmp_path, wrdata, post):
+    # opposite slopes average to a flat line only when the points are paired by temperature
+    temp = np.arange(-40.0, 85.5, 12.5)
+    ones = np.ones_like(temp)
+    wrdata(tmp_path / "drift_a.txt", DRIFT_NAMES, temp, 0.6 + 1e-5 * (temp + 40), 0.05 * ones, 1.8 * ones)
+    wrdata(tmp_path / "drift_b.txt", DRIFT_NAMES, temp[::-1], 0.6 - 1e-5 * (temp[::-1] + 40),
+           0.05 * ones, 1.8 * ones)
+    (tmp_path / "run.log").write_text(DRIFT_LOG)
+    returncode, figures, _, _ = post(tmp_path, "drift")
+    assert returncode == 0
+    assert figures["drift_ppm"] == pytest.approx(0, abs=1e-6)
+    assert figures["drift_a_ppm"] == pytest.approx(1.25e-3 / 0.6006 / 125 * 1e6, rel=1e-3)
