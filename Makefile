@@ -9,8 +9,8 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
-.PHONY: venv typ check test signoff layout corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty clean
+.PHONY: venv typ check test signoff layout core corners mc design-runs design-delay-cell design-amp design-clkgen \
+	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch clean
 
 venv: $(VENV)/.done
 
@@ -43,6 +43,13 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# the drawn core: layouts, their own sign-off (DRC, LVS, PEX, one row each), then the
+# reference's op, drift and tran at tt on the extraction
+core: venv layout
+	@set -e; for cell in $(LAYOUTS); do echo "== signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml; done
+	signoff sim $(CONFIG) op drift tran --corner tt --samples 0 --out build/core | tee build/core.log
+	$(PYTHON) -m measure.report core build/core.log
 
 # every crossing of process, supply and temperature, and fixed-seed mismatch at tt
 SEED ?= 7
@@ -86,8 +93,14 @@ design-bench-cpu:
 design-duty: venv
 	bash design/duty.sh
 
+design-crossings: venv
+	bash design/crossing_runs.sh
+
+design-ripple-mismatch: venv
+	bash design/ripple_mismatch.sh
+
 design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom \
-	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty
+	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch
 
 clean:
 	rm -rf build

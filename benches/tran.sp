@@ -21,10 +21,11 @@ XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=72
 * vref clamp for the measured run
 * Started from a static operating point, vr takes some periods to reach its chopped state,
 * and with mismatch that start moved vref by 0.4 mV through the filter's slow pole. The
-* measured run holds vref at the preset for the first 25 us, then lets go (1e15 ohm).
+* measured run holds vref at the preset for the first 45 us, then lets go (1e15 ohm), one
+* period before the window. A release at 25 us left the largest of 30 samples 0.2 mV off.
 Sclamp vref vclamp clamp_gate 0 clamp_switch
 Vclamp vclamp 0 {filter_start}
-Vclamp_gate clamp_gate 0 PWL(0 {clamp} 25u {clamp} 25.01u 0)
+Vclamp_gate clamp_gate 0 PWL(0 {clamp} 45u {clamp} 45.01u 0)
 .model clamp_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .option reltol=1e-4 itl1=500 itl2=500
@@ -66,8 +67,8 @@ save v(xdut.vr)
 tran 10n 50u 0 20n
 meas tran vr_chopped avg v(xdut.vr) from=25u to=50u
 
-* filter preset to vr's chopped mean and vref held there for 25 us; after the release,
-* 5 periods to settle and 20 to measure
+* filter preset to vr's chopped mean and vref held there for 45 us; from 50 us, 20 periods
+* to measure
 alterparam filter_start = $&vr_chopped
 alterparam clamp = 1
 reset

@@ -44,7 +44,7 @@ wait
     echo "duty  vref_v    static mean  chop_error_mv  ripple_uvpp  vr_vref_mv"
     for duty in 0.49 0.50 0.51; do
         dir=$run/duty_$duty
-        value() { sed -n "s/^$1 = //p" "$dir/post.log" "$dir/run.log" | tail -1; }
+        value() { local found; found=$(sed -n "s/^$1 = //p" "$dir/post.log" "$dir/run.log" | tail -1); echo "${found:--}"; }
         printf "%s  %-8s  %-11s  %-13s  %-11s  %s\n" "$duty" "$(value vref_v)" "$(value vref_static_v)" \
             "$(value chop_error_mv)" "$(value ripple_uvpp)" "$(value vr_vref_mv)"
     done

@@ -12,6 +12,7 @@ CORNERS = {
     "sf85": ("sf", 1.8, 85, "typical", "typical"),
     "ss_lowres": ("ss", 1.62, -40, "low", "low"),
     "ff_highres": ("ff", 1.98, -40, "high", "high"),
+    "ss_typres": ("ss", 1.62, -40, "typical", "typical"),
 }
 
 

@@ -32,20 +32,19 @@ simulate() {
 }
 
 cases=()
-for corner in ss_cold tt ss_lowres ff_highres; do
+for corner in ss_cold tt ss_lowres ff_highres ss_typres; do
     for phase in A B; do
-        for plant in 0 3 -3 15 -15; do cases+=("$corner $phase $plant 1u"); done
-        cases+=("$corner $phase 0 100u")
+        for ramp in 1u 100u; do
+            for plant in 0 3 -3 15 -15; do cases+=("$corner $phase $plant $ramp"); done
+        done
     done
 done
-# two ngspice processes at a time
-for ((i = 0; i < ${#cases[@]}; i += 2)); do
+for case in "${cases[@]}"; do
     # shellcheck disable=SC2086
-    simulate ${cases[i]} &
-    # shellcheck disable=SC2086
-    [ $((i + 1)) -lt ${#cases[@]} ] && simulate ${cases[i + 1]} &
-    wait
+    simulate $case &
+    while [ "$(jobs -rp | wc -l)" -ge "${JOBS:-2}" ]; do sleep 0.5; done
 done
+wait
 
 python3 - "$run" "$out" "${cases[@]}" <<'PY'
 import pathlib
@@ -92,14 +91,14 @@ lines = [
     "thread, all nodes from 0 V (uic), the clock held high (phase A) or low (phase B) from t = 0",
     "by a source that rides on the supply. The plant is a source in series with the gate of M1",
     "(both fingers, XM1a and XM1b) of bgr_amp. Corners: ss_cold; tt; ss, 1.62 V, -40 C with low",
-    "resistors and capacitors (ss_lowres); ff, 1.98 V, -40 C with high ones (ff_highres).",
+    "resistors and capacitors (ss_lowres), and with typical ones (ss_typres); ff, 1.98 V, -40 C",
+    "with high ones (ff_highres).",
     "",
     "vr and vg are read at the end. vb - vx is the drop across R0, which carries Q8's PTAT",
     "current: about 50 mV in the live state and near 0 in the state with both BJTs off. rise",
     "is when bias_ok last went high, edges counts its edges once vdd is above 1 V and late",
     "those in the last 200 us; vr_50us is how far vr moved over the last 50 us. Reached means",
     "bias_ok high, no late edge, vb - vx above 20 mV and vr within 1 mV over the last 50 us.",
-    "The 100 us ramp was run without a plant only.",
     "",
     "corner     phase plant ramp  vr_end   vg_end  vb-vx  bias_ok rise_us edges late vr_50us  reached cpu_s",
     "                 mV          V        V       mV             us                  mV",

@@ -1,9 +1,14 @@
-"""Summaries of `signoff sim` logs: python3 -m measure.report typ TRAN_LOG STARTUP_LOG."""
+"""Summaries of `signoff sim` logs: python3 -m measure.report typ TRAN_LOG STARTUP_LOG, or
+python3 -m measure.report core LOG."""
 import re
 import sys
 from pathlib import Path
 
 from .data import MeasureError
+
+# the cells that have a layout; a run on their extraction is tagged extracted
+DRAWN = ("bgr_bjt", "bgr_res", "bgr_amp")
+SCHEMATIC_CELLS = re.compile(r"Schematic of (?P<cells>.*?)(?: and (?P<more>\d+) more)?; runs in (?P<out>\S+)")
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<figures>.*)$")
 
@@ -17,7 +22,7 @@ def bench_runs(path):
     netlist = None
     for line in path.read_text(errors="replace").splitlines():
         if line.startswith("Not a sign-off."):
-            netlist = "extracted" if "xtract" in line else "schematic"
+            netlist = netlist_kind(line, path)
             continue
         match = LINE.match(line)
         if not match or "=" not in match["figures"]:
@@ -35,6 +40,24 @@ def bench_runs(path):
     if netlist is None:
         raise MeasureError(f"{path}: the log does not say which netlist ran")
     return runs, netlist
+
+
+def netlist_kind(line, path):
+    """schematic, or extracted where every drawn cell ran from its layout."""
+    match = SCHEMATIC_CELLS.search(line)
+    if not match:
+        return "extracted" if "xtract" in line else "schematic"
+    named = {cell.strip() for cell in match["cells"].split(",")}
+    if named & set(DRAWN):
+        return "schematic"
+    if match["more"]:
+        # the line names only some cells: read the run's netlists
+        folder = Path(match["out"]).parent / "netlists"
+        if not folder.is_dir():
+            raise MeasureError(f"{path}: the log does not say which netlist ran, and {folder} is missing")
+        if any((folder / f"{cell}.schematic.spice").exists() for cell in DRAWN):
+            return "schematic"
+    return "extracted"
 
 
 def pick(runs, name, path):
@@ -61,13 +84,22 @@ def typ(tran_log, startup_log):
         print(f"{label:28} {at or 'tt':16} {value:12.6g} {unit:6} {netlist}")
 
 
+def core(log):
+    runs, netlist = bench_runs(log)
+    print(f"{'figure':28} {'value':>12} {'unit':6} netlist")
+    for label, name, unit in (("Vref, static phases' mean", "vref_v", "V"), ("Box-method drift", "drift_ppm", "ppm/C"),
+                              ("Ripple into 10 pF", "ripple_uvpp", "uVpp"), ("Supply current", "idd_ua", "uA")):
+        for at, value in pick(runs, name, log):
+            print(f"{label:28} {value:12.6g} {unit:6} {netlist}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] != "typ":
-        print("usage: python3 -m measure.report typ TRAN_LOG STARTUP_LOG", file=sys.stderr)
+    if not ((len(argv) == 3 and argv[0] == "typ") or (len(argv) == 2 and argv[0] == "core")):
+        print("usage: python3 -m measure.report typ TRAN_LOG STARTUP_LOG | core LOG", file=sys.stderr)
         return 2
     try:
-        typ(argv[1], argv[2])
+        typ(argv[1], argv[2]) if argv[0] == "typ" else core(argv[1])
     except MeasureError as error:
         print(f"measure.report: error: {error}", file=sys.stderr)
         return 1

@@ -35,3 +35,25 @@ def test_typ_without_netlist_line(cases, tmp_path):
     cut.write_text("".join(line + "\n" for line in (cases / "typ.startup.log").read_text().splitlines()[:2]))
     returncode, _, stderr = report(cases / "typ.tran.log", cut)
     assert returncode == 1 and "netlist" in stderr
+
+
+def test_typ_on_the_drawn_core_is_tagged_extracted(cases, tmp_path):
+    line = "Not a sign-off. Schematic of bgr_amp, bgr_startup and 5 more; runs in build/x/spec"
+    drawn = "Not a sign-off. Schematic of bgr_startup, bgr_clkgen, bgr_filter, bgr_mirror; runs in build/x/spec"
+    for name in ("typ.tran.log", "typ.startup.log"):
+        (tmp_path / name).write_text((cases / name).read_text().replace(
+            next(text for text in (cases / name).read_text().splitlines() if text.startswith("Not a sign-off")), drawn))
+    returncode, stdout, _ = report(tmp_path / "typ.tran.log", tmp_path / "typ.startup.log")
+    assert returncode == 0
+    assert all(row.endswith("extracted") for row in stdout.splitlines()[1:])
+    assert line.split(";")[0] in (cases / "typ.tran.log").read_text()
+
+
+def test_typ_cut_cell_list_without_netlists_fails(cases, tmp_path):
+    hidden = "Not a sign-off. Schematic of bgr_startup, bgr_clkgen and 3 more; runs in build/none/spec"
+    for name in ("typ.tran.log", "typ.startup.log"):
+        text = (cases / name).read_text()
+        old = next(line for line in text.splitlines() if line.startswith("Not a sign-off"))
+        (tmp_path / name).write_text(text.replace(old, hidden))
+    returncode, stdout, stderr = report(tmp_path / "typ.tran.log", tmp_path / "typ.startup.log")
+    assert returncode == 1 and stdout == "" and "missing" in stderr
