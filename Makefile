@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
 .PHONY: venv typ check test signoff layout core corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch clean
+	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple clean
 
 venv: $(VENV)/.done
 
@@ -20,7 +20,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Vref, supply current and start-up at typical, from the schematic
-typ: venv
+typ: venv layout
 	signoff sim $(CONFIG) tran --corner tt --samples 0 | tee build/typ.tran.log
 	signoff sim $(CONFIG) startup --corner tt --samples 0 | tee build/typ.startup.log
 	$(PYTHON) -m measure.report typ build/typ.tran.log build/typ.startup.log
@@ -99,8 +99,14 @@ design-crossings: venv
 design-ripple-mismatch: venv
 	bash design/ripple_mismatch.sh
 
+design-filter: venv
+	bash design/filter_ac.sh
+
+design-plant-ripple: venv
+	$(PYTHON) design/plant_ripple.py
+
 design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom \
-	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch
+	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple
 
 clean:
 	rm -rf build

@@ -21,18 +21,18 @@ XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=72
 * Newton at single steps, fell back into dead states and read up to 2 mV off the
 * operating point where it did converge, so it is not used. Each point prints vb - vx,
 * the drop across R0 that carries Q8's PTAT current, as its live-state check.
-* Phase B runs from hot to cold: each power-up starts from the last point's state (see
-* benches/static_start), and a start at -40 C from phase A's state at 85 C stalled the
-* transient at ss, 1.98 V.
 let level = 1
-set temps = ( -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85 )
 foreach phase a b
   alterparam clk_level = $&level
-  reset
   echo "temp vref ptat bias_ok" > drift_{$phase}.txt
-  foreach t $temps
+  foreach t -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
+    * benches/static_start, with the temperature set again after each reset, which drops it
+    alterparam start_scale = 0
+    reset
     option temp=$t
-    benches/static_start
+    benches/static_power_up
+    alterparam start_scale = 1
+    reset
     option temp=$t
     save all
     op
@@ -42,7 +42,6 @@ foreach phase a b
     echo "$t $&vref_point $&ptat_point $&bias_point" >> drift_{$phase}.txt
   end
   let level = 0
-  set temps = ( 85 72.5 60 47.5 35 22.5 10 -2.5 -15 -27.5 -40 )
 end
 let supply = v(vdd)
 echo "vdd_v = $&supply"

@@ -49,7 +49,6 @@ let level = 1
 foreach phase a b
   alterparam clk_level = $&level
   alterparam inject_current = 0
-  reset
   benches/static_start
   save all
   op

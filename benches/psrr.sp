@@ -23,7 +23,6 @@ XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=72
 let level = 1
 foreach phase a b
   alterparam clk_level = $&level
-  reset
   benches/static_start
   save all
   op

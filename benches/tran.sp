@@ -41,7 +41,6 @@ set wr_vecnames
 let level = 1
 foreach phase a b
   alterparam clk_level = $&level
-  reset
   benches/static_start
   save all
   op

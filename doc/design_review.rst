@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan found fourteen faults (R1 to R14), and a second reading of the plan added four cases (S1 to S4). Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. The last column says what that test has shown so far and names the run. Rows that are still open are listed in signoff/pending.
+The design review of the plan found fourteen faults (R1 to R14), and a second reading of the plan added four cases (S1 to S4). The review of the first landing added L1 to L7, and the review of the work orders for the corners, the drawn core, the model and the logic added W1 to W5. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. The last column says what that test has shown so far and names the run. Rows that are still open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -17,20 +17,20 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - A long pfet_01v8 mirror needs about 1.43 V of Vsg at 3 uA at ss, -40 C, so vg sits near 0.2 V at 1.62 V and the second stage is in triode.
      - blocks psrr, stability, function
      - Mirror in pfet_01v8_lvt (5/10 um units, four a leg) with about 0.36 V of res_high_po degeneration.
-     - op headroom print at ss_cold, ff_hot, sf 85 C
-     - Run, met. design/headroom.sh: every device that must be saturated keeps at least 50 mV in both phases at ss_cold, ff_hot and sf, 1.8 V, 85 C; the clock generator OTA tail first had 32.9 mV at ff_hot and was widened. At fs, 85 C (a crossing outside this list) the pair keeps only 10 mV (design/results/amp.txt), listed in signoff/pending.
+     - op headroom print at the 45 crossings (make design-headroom)
+     - Run, met. design/headroom.sh at all 45 crossings of tt, ss, ff, sf and fs with 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, both phases: every device that must be saturated keeps at least 50 mV, the least being the input pair with 54.1 mV at fs, 85 C (design/results/headroom.txt). The clock generator OTA tail first had 32.9 mV at ff_hot and was widened, and the pair first had 10 mV at fs, 85 C (L1).
    * - R2
      - Amplifier inputs at 0.80 V squeeze the tail and input switches at ss_cold, and the pair at ff_hot.
      - blocks psrr, stability
-     - Inputs read taps at 0.8 of R1a and R1b (8 of 10 units); NMOS input switches with half-size dummies; wide nfet_01v8_lvt load.
+     - Inputs read taps at 0.9 of R1a and R1b (9 of 10 units, moved from 0.8 for L1); NMOS input switches with half-size dummies; wide nfet_01v8_lvt load.
      - as R1; psrr and loop at the corners
-     - Run, met at the three corners (design/headroom.sh); psrr and loop at the corners in the sign-off run.
+     - Run, met at the 45 crossings (design/results/headroom.txt); psrr and loop at the corners in the sign-off run.
    * - R3
      - With a fixed diode load the load mismatch is not chopped and adds 2.5 mV sigma.
      - blocks sigma
      - Output chopper between the pair drains and the load gate line and second-stage gate, so the load devices take turns as the diode.
      - 5 mV planted on one load device at tt, both static phases
-     - Run, not met. With 5 mV on one load device the static mean moves by -2.0 mV, 1.5 mV of it from the amplifier, against a 0.1 mV aim (design/results/amp.txt); listed in signoff/pending.
+     - Run, not met, explained (L7). With the taps at 0.9, 5 mV on one load device moves the static mean by -1.57 mV, about -1.2 mV of it from the amplifier, against a 0.1 mV aim (design/results/load_plant.txt). Its share of sigma is 0.17 mV rms, so no fix is made; listed in signoff/pending.
    * - R4
      - Mirror mismatch was understated; A against B is the largest term.
      - blocks sigma
@@ -42,7 +42,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - blocks function, startup
      - Release on the PTAT share (replica pnp copy against 1/20 of a leg copy) with a pull-down on vg.
      - startup held in each phase with 0, +-3 and +-15 mV planted on a pair device
-     - Run, met. design/startup_held.sh reaches the live state in all 48 runs: ss_cold, tt, ss/1.62 V/-40 C with low resistors and ff/1.98 V/-40 C with high ones, both phases, 0, +-3 and +-15 mV planted with the 1 us ramp, and the 100 us ramp without a plant. The first start-up failed this test (doc/failures/startup-dead-state.md). The 100 us ramp with a plant was not run.
+     - Run, STARTUP_HELD
    * - R6
      - The clock generator has no valid phases until the core is up.
      - blocks startup, function
@@ -60,13 +60,13 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs margin on gap
      - Gap row at 1.62 and 1.98 V at every corner; 10 ns target at ff, 85 C, 1.62 V.
      - nocgen at both supplies at every corner
-     - Run, met. nocgen at 1.62 and 1.98 V at tt, ss_cold and ff_hot gives at least 12.8 ns, at ff_hot and 1.62 V (signoff run at b9e6c8b); design/run_clkgen.sh gives 12.67 ns at ff, 85 C, 1.62 V against the 10 ns aim.
+     - Run, met. nocgen gives at least GAP_SIGNOFF ns at the CI corners (sign-off run); the crossing runs give 12.9 ns at ff_hot and 1.62 V and 16.6 ns at ss with low resistors and capacitors (design/results/crossing_runs.txt), and make corners at least GAP_CORNERS ns over the 45 crossings.
    * - R9
      - The ripple budget was thin at ff_hot.
      - blocks ripple
      - Pair W*L near 15 um^2; R3 counted in the filter.
      - filter .ac at three corners; tran at ff_hot with 12 mV planted
-     - Partly run. The ripple row is 0.20 uVpp at ff_hot and 68 uVpp at the worst of 30 mismatch samples (signoff run at b9e6c8b). The filter .ac at three corners and the tran at ff_hot with 12 mV planted were not recorded as design runs (signoff/pending).
+     - Run, met. The filter's .ac in place (design/filter_ac.sp, the core's output leg and R3 into bgr_filter into 10 pF, extracted core) attenuates 200 kHz by 63.9 dB at tt, 68.2 dB at ss_cold and 59.1 dB at ff_hot (design/results/filter_ac.txt). tran with 12 mV planted on one pair gate (schematic) gives 120 uVpp at tt, 75 uVpp at ss_cold and 205 uVpp at ff_hot, under the 350 uVpp aim (design/results/plant_ripple.txt). make corners gives at most RIPPLE_CORNERS uVpp with the plant over the 45 crossings (design/results/corners.txt).
    * - R10
      - Without mismatch a circuit that does not chop passes every row, and a settling time taken against the run's own end cannot fail.
      - binding rows could pass on a wrong circuit
@@ -90,7 +90,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs the 30-minute aim
      - tran starts the filter at the static mean; faults aim at single runs.
      - bench CPU times recorded
-     - Run. design/bench_cpu.sh times one run of each bench at ss_cold (design/results/bench_cpu.txt); the whole sign-off run took 748 s on two cores (b9e6c8b).
+     - Run. design/bench_cpu.sh times one run of each bench at ss_cold (design/results/bench_cpu.txt). The whole sign-off run of bandgap.toml with the drawn core took 5 min 37 s on eight cores (36 CPU minutes).
    * - R14
      - A break-before-make leg chopper leaves va and vb without current during the gap.
      - costs ripple
@@ -102,13 +102,13 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - binding rows could pass on a wrong value
      - tran runs 5 chopped periods, presets the filter to vr's chopped mean, then measures; no figure unless vr and vref agree within 0.2 mV.
      - tran bench; measure.post tests
-     - Fixed. The tran bench averages vr over periods 5 to 10 of a chopped run, presets the filter to it and measures; no figure unless vr and vref agree within 0.2 mV (tests of measure.post).
+     - Fixed. The tran bench averages vr over periods 5 to 10 of a chopped run, presets the filter to it and holds vref there until 45 us, one period before its 20-period window; no figure unless vr and vref agree within 0.2 mV (tests of measure.post). The release was at 25 us until the drawn core's widest sample fell 0.2002 mV short of that check (doc/failures/tran-clamp-release.md).
    * - S2
      - The chopped mean moves with the clock's duty cycle (offset times duty error), which nothing specified.
      - costs accuracy
-     - Clock duty at clk to be specified and run at the ends of its range.
-     - not yet run
-     - Open. The clock generator alone gives phase duties of 0.4916 to 0.4977 over the corners (design/results/clkgen.txt); the duty at clk is neither specified nor run (signoff/pending, duty-cycle).
+     - The clock at clk is specified at 200 kHz, 50 +- 1 % duty (L2).
+     - tran at 49, 50 and 51 % duty on the widest of the 30 samples (make design-duty)
+     - Run, met. On sample 26 (static phases 106 mV apart, extracted core) the chopped error is 1.60, 0.58 and 0.42 mV at 49, 50 and 51 %, within the 3 mV chopping limit, and the chopped Vref moves by +1.01 mV per % of duty (design/results/duty.txt).
    * - S3
      - A negative chopping or model error of any size passed its row.
      - binding rows could pass on a wrong circuit
@@ -121,3 +121,57 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - chop_seq counts the wait and holds clk high; bgr_clkgen forces phase A only while bias_ok is low.
      - clkgen bench with bias_ok rising while clk is low
      - Partly built. bgr_clkgen forces phase A only while bias_ok is low, and a release with clk low keeps the gap (design/results/clkgen.txt, the _ok_low cases); the wait in chop_seq is not built.
+   * - L1
+     - The input pair has 10 mV of Vds - Vdsat at fs, 85 C.
+     - costs gain and CMRR at a covered corner
+     - Taps at 0.9 of R1, which lift the pair's gates and source by 58 mV at 85 C (doc/failures/amp-pair-headroom-fs-hot.md).
+     - headroom table at all 45 crossings, both phases
+     - Run, met. Least margin 54.1 mV, the input pair at fs, 85 C (design/results/headroom.txt).
+   * - L2
+     - The chopped mean follows the clock's duty cycle, which nothing specified.
+     - costs accuracy
+     - clk is specified at 200 kHz, 50 +- 1 % duty.
+     - tran at 49 and 51 % on the widest of 30 samples
+     - Run, met. 1.60 mV at 49 % and 0.42 mV at 51 %, +1.01 mV per % (design/results/duty.txt).
+   * - L3
+     - Ripple at the corners was measured with no offset to chop.
+     - binding row could pass on a wrong circuit
+     - None to the row; corner ripple is read on mismatch samples and with a planted offset.
+     - tran on 30 samples at ss_cold, ff_hot and the worst crossing; the filter's .ac; the 12 mV plant at ff_hot
+     - Run, met. RIPPLE_MISMATCH (design/results/ripple_mismatch.txt); filter and plant as R9.
+   * - L4
+     - PSRR falls from 75 dB at tt to 48.5 dB at ss_cold.
+     - costs margin
+     - Found: the output leg, not the amplifier. At low supply and cold, legs A and B keep only 0.44 V of Vsd against 0.65 V for leg R, so their output conductances differ and the loop leaves leg R to follow the supply. Recorded as the limit; a cascode on every leg has no room at 1.62 V.
+     - supply response of every leg at fs, 1.62 V, -40 C; psrr at the 45 crossings
+     - Run, met with 1.3 dB to spare. Leg R moves by -44 nA/V against +2 nA/V in legs A and B, which gives -8.6 mV/V at vr (design/results/psrr_paths.txt); the worst crossing is 41.3 dB at fs, 1.62 V, -40 C (design/results/corners.txt).
+   * - L5
+     - The benches were 80 % generated copies of the static start.
+     - costs every reader
+     - One generated node list (benches/static_start.inc) and one script (benches/static_start) that every deck calls by name.
+     - deck length; one run of each bench at tt before and after
+     - Done. Decks are 36 to 85 lines. op, psrr, loop, tran and drift give the same figures to the printed digits, and nocgen's gap differs by step-size jitter (design/results/static_start_check.txt).
+   * - L6
+     - The delay cell shared a file, and the loop bench kept its own copy of bgr_top.
+     - a copy drifts
+     - cells/bgr_delay.spice; the loop bench instantiates an opened bgr_top_loop.
+     - tests/test_loop_netlist.py
+     - Done. The test holds the loop copy to cells/bgr_top.spice apart from the break, and catches a changed wire load.
+   * - L7
+     - 5 mV on one load device leaves -2.0 mV in the static mean.
+     - costs sigma a little
+     - Explained: in the phase where the planted load is the diode, the first stage must supply the plant at the second stage's gate, and its gain of about 12 leaves 5/12 mV at the taps. No fix, since the term is 0.17 mV rms at Vref.
+     - op in both phases with 5 mV on a load device, taps at 0.9
+     - Run. -1.57 mV of mean, about -1.2 mV from the amplifier (design/results/load_plant.txt).
+   * - W1
+     - The static start gives nodesets to inner nets that an extraction renames or merges.
+     - voids every extracted run
+     - bgr_amp labels every inner net on metal under its schematic name; bgr_res and bgr_bjt inner nets are left out of the static start.
+     - one op at tt with the layout keys in, then the sign-off run
+     - Run, met. op at tt on the extraction gives 0.60014 V, as on the schematic, with no missing vector.
+   * - W3
+     - Corner ripple on an extraction has no offset to chop.
+     - binding row unshown at the corners
+     - Extracted corner ripple is read on mismatch samples; the 12 mV plant stays a schematic run.
+     - as L3
+     - Run, as L3.

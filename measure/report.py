@@ -34,7 +34,7 @@ def bench_runs(path):
                 figures[name.strip()] = float(value)
             except ValueError:
                 raise MeasureError(f"{path}: unreadable figure {item!r}") from None
-        runs.append((match["at"].strip(), figures))
+        runs.append((match["bench"], match["at"].strip(), figures))
     if not runs:
         raise MeasureError(f"{path}: no bench run found")
     if netlist is None:
@@ -60,8 +60,9 @@ def netlist_kind(line, path):
     return "extracted"
 
 
-def pick(runs, name, path):
-    values = [(at, figures[name]) for at, figures in runs if name in figures]
+def pick(runs, name, path, bench=None):
+    values = [(at, figures[name]) for run_bench, at, figures in runs
+              if name in figures and bench in (None, run_bench)]
     if not values:
         raise MeasureError(f"{path}: no {name}")
     return values
@@ -87,9 +88,12 @@ def typ(tran_log, startup_log):
 def core(log):
     runs, netlist = bench_runs(log)
     print(f"{'figure':28} {'value':>12} {'unit':6} netlist")
-    for label, name, unit in (("Vref, static phases' mean", "vref_v", "V"), ("Box-method drift", "drift_ppm", "ppm/C"),
-                              ("Ripple into 10 pF", "ripple_uvpp", "uVpp"), ("Supply current", "idd_ua", "uA")):
-        for at, value in pick(runs, name, log):
+    for label, bench, name, unit in (("Vref, static phases' mean", "op", "vref_v", "V"),
+                                     ("Box-method drift", "drift", "drift_ppm", "ppm/C"),
+                                     ("Vref, chopping", "tran", "vref_v", "V"),
+                                     ("Ripple into 10 pF", "tran", "ripple_uvpp", "uVpp"),
+                                     ("Supply current", "tran", "idd_ua", "uA")):
+        for at, value in pick(runs, name, log, bench):
             print(f"{label:28} {value:12.6g} {unit:6} {netlist}")
 
 

@@ -57,3 +57,26 @@ def test_typ_cut_cell_list_without_netlists_fails(cases, tmp_path):
         (tmp_path / name).write_text(text.replace(old, hidden))
     returncode, stdout, stderr = report(tmp_path / "typ.tran.log", tmp_path / "typ.startup.log")
     assert returncode == 1 and stdout == "" and "missing" in stderr
+
+
+def test_core_lists_vref_drift_ripple_and_current(tmp_path):
+    log = tmp_path / "core.log"
+    log.write_text(
+        "op tt: vref_a_v=0.60014, vref_b_v=0.60014, vref_split_mv=0, vref_v=0.60014\n"
+        "drift tt: vdd_v=1.8, drift_ppm=20.822, drift_a_ppm=20.822, drift_b_ppm=20.822\n"
+        "tran tt: vref_static_v=0.60016, idd_ua=21.085, vref_v=0.6004, ripple_uvpp=0.17037\n"
+        "Not a sign-off. Schematic of bgr_startup, bgr_clkgen, bgr_filter, bgr_mirror; runs in build/core/spec\n")
+    result = subprocess.run([sys.executable, "-m", "measure.report", "core", str(log)], capture_output=True, text=True)
+    assert result.returncode == 0
+    rows = result.stdout.splitlines()[1:]
+    assert [row.split()[-1] for row in rows] == ["extracted"] * 5
+    assert any("20.822" in row and "ppm/C" in row for row in rows)
+    assert [row.split()[-3] for row in rows if row.startswith("Vref")] == ["0.60014", "0.6004"]
+
+
+def test_core_missing_figure_fails(tmp_path):
+    log = tmp_path / "core.log"
+    log.write_text("op tt: vref_v=0.60014\n"
+                   "Not a sign-off. Schematic of bgr_startup; runs in build/core/spec\n")
+    result = subprocess.run([sys.executable, "-m", "measure.report", "core", str(log)], capture_output=True, text=True)
+    assert result.returncode == 1 and "no drift_ppm" in result.stderr
