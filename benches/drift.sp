@@ -27,11 +27,11 @@ foreach phase a b
   echo "temp vref ptat bias_ok" > drift_{$phase}.txt
   foreach t -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
     * benches/static_start, with the temperature set again after each reset, which drops it
-    alterparam start_scale = 0
+    alterparam start_fresh = 1
     reset
     option temp=$t
     benches/static_power_up
-    alterparam start_scale = 1
+    alterparam start_fresh = 0
     reset
     option temp=$t
     save all

@@ -3,7 +3,6 @@
 Vref and the ripple, then the sigma and the worst sample; written to design/results/mc_seedN.txt."""
 import argparse
 import pathlib
-import re
 import resource
 import subprocess
 import sys
@@ -16,19 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.figures import worst_sample  # noqa: E402
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-def figures(folder):
-    values = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    values[match.group(1)] = float(match.group(2))
-    return values
+sys.path.insert(0, str(ROOT / "design"))
+from corners import figures  # noqa: E402
 
 
 def main():
@@ -38,12 +26,17 @@ def main():
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--config", default="signoff/bandgap.toml")
     parser.add_argument("--result", help="default design/results/mc_seedN.txt")
+    parser.add_argument("--schematic", action="store_true", help="the drawn cells' schematics, not their extraction")
+    parser.add_argument("--op-only", action="store_true", help="static phases only, no chopped run")
     args = parser.parse_args()
-    out = ROOT / "build" / f"mc_seed{args.seed}"
+    out = ROOT / "build" / f"mc_seed{args.seed}{'_schematic' if args.schematic else ''}"
+    benches = ["op"] if args.op_only else ["op", "tran"]
     result = pathlib.Path(args.result) if args.result else ROOT / f"design/results/mc_seed{args.seed}.txt"
 
-    command = ["signoff", "sim", args.config, "op", "tran", "--corner", "tt", "--samples", str(args.samples),
+    command = ["signoff", "sim", args.config, *benches, "--corner", "tt", "--samples", str(args.samples),
                "--seed", str(args.seed), "-j", str(args.jobs), "--out", str(out)]
+    if args.schematic:
+        command.append("--schematic")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -63,7 +56,7 @@ def main():
         row = {"sample": name.rsplit("_", 1)[1], "vref_a": op.get("vref_a_v"), "vref_b": op.get("vref_b_v"),
                "mean": op.get("vref_v"), "chopped": tran.get("vref_v"), "ripple": tran.get("ripple_uvpp"),
                "chop_error": tran.get("chop_error_mv"), "vr_vref": tran.get("vr_vref_mv")}
-        for key in ("mean", "chopped", "ripple"):
+        for key in ("mean",) if args.op_only else ("mean", "chopped", "ripple"):
             if row[key] is None:
                 missing.append(f"sample {row['sample']}: no {key}"
                                + (f" (vr and vref differ by {row['vr_vref']:.3f} mV)" if row["vr_vref"] else ""))
@@ -75,8 +68,11 @@ def main():
     lines = [
         f"Written by design/mc.py (make mc SEED={args.seed})",
         "",
-        f"signoff sim {args.config} op tran --corner tt --samples {args.samples} --seed {args.seed}:",
-        "mismatch of every device at tt, 1.8 V, 27 C, schematic. Phase A and B are the static",
+        f"signoff sim {' '.join(command[2:3] + benches)} --corner tt --samples {args.samples} --seed {args.seed}"
+        + (" --schematic:" if args.schematic else ":"),
+        "mismatch of every device at tt, 1.8 V, 27 C, "
+        + ("every cell from its schematic." if args.schematic else "the drawn core (bgr_bjt, bgr_res, bgr_amp) from its extraction.")
+        + " Phase A and B are the static",
         "operating points with the clock held high and low, mean is their average (the sigma",
         "row's figure), chopped is tran's Vref over 20 chop periods and ripple its folded",
         "peak-to-peak. The same seed draws the same samples.",

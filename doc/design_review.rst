@@ -138,7 +138,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - binding row could pass on a wrong circuit
      - None to the row; corner ripple is read on mismatch samples and with a planted offset.
      - tran on 30 samples at ss_cold, ff_hot and the worst crossing; the filter's .ac; the 12 mV plant at ff_hot
-     - Run, met. RIPPLE_MISMATCH (design/results/ripple_mismatch.txt); filter and plant as R9.
+     - Run, met. On 30 samples of the extracted core every sample gives its figures; the worst ripple is 137 uVpp at ff_hot, 51 uVpp at ss_cold and 85 uVpp at ss, 1.62 V, -40 C (the crossing with the largest planted ripple), all on sample 26, and the worst chopping error 0.91 mV (design/results/ripple_mismatch.txt). The filter and the plant as R9.
    * - L4
      - PSRR falls from 75 dB at tt to 48.5 dB at ss_cold.
      - costs margin
@@ -150,7 +150,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs every reader
      - One generated node list (benches/static_start.inc) and one script (benches/static_start) that every deck calls by name.
      - deck length; one run of each bench at tt before and after
-     - Done. Decks are 36 to 85 lines. op, psrr, loop, tran and drift give the same figures to the printed digits, and nocgen's gap differs by step-size jitter (design/results/static_start_check.txt).
+     - Done. The sign-off decks are 26 to 84 lines. op, psrr, loop, tran and drift give the same figures to the printed digits, and nocgen's gap differs by step-size jitter (design/results/static_start_check.txt).
    * - L6
      - The delay cell shared a file, and the loop bench kept its own copy of bgr_top.
      - a copy drifts
