@@ -42,7 +42,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - blocks function, startup
      - Release on the PTAT share (replica pnp copy against 1/20 of a leg copy) with a pull-down on vg.
      - startup held in each phase with 0, +-3 and +-15 mV planted on a pair device
-     - Run, STARTUP_HELD
+     - Run, met. design/startup_held.sh reaches the live state in all 100 runs: ss_cold, tt, ss/1.62 V/-40 C with low and with typical resistors and capacitors, and ff/1.98 V/-40 C with high ones, both phases, both ramps (1 and 100 us), with 0, +-3 and +-15 mV planted on one side of the pair (design/results/startup_held.txt). The first start-up failed this test (doc/failures/startup-dead-state.md).
    * - R6
      - The clock generator has no valid phases until the core is up.
      - blocks startup, function
@@ -60,13 +60,13 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs margin on gap
      - Gap row at 1.62 and 1.98 V at every corner; 10 ns target at ff, 85 C, 1.62 V.
      - nocgen at both supplies at every corner
-     - Run, met. nocgen gives at least GAP_SIGNOFF ns at the CI corners (sign-off run); the crossing runs give 12.9 ns at ff_hot and 1.62 V and 16.6 ns at ss with low resistors and capacitors (design/results/crossing_runs.txt), and make corners at least GAP_CORNERS ns over the 45 crossings.
+     - Run, met. nocgen gives at least GAP_SIGNOFF ns at the CI corners (sign-off run); the crossing runs give 12.9 ns at ff_hot and 1.62 V and 16.6 ns at ss with low resistors and capacitors (design/results/crossing_runs.txt), and make corners at least 18.4 ns over the 45 crossings (typical resistors and capacitors).
    * - R9
      - The ripple budget was thin at ff_hot.
      - blocks ripple
      - Pair W*L near 15 um^2; R3 counted in the filter.
      - filter .ac at three corners; tran at ff_hot with 12 mV planted
-     - Run, met. The filter's .ac in place (design/filter_ac.sp, the core's output leg and R3 into bgr_filter into 10 pF, extracted core) attenuates 200 kHz by 63.9 dB at tt, 68.2 dB at ss_cold and 59.1 dB at ff_hot (design/results/filter_ac.txt). tran with 12 mV planted on one pair gate (schematic) gives 120 uVpp at tt, 75 uVpp at ss_cold and 205 uVpp at ff_hot, under the 350 uVpp aim (design/results/plant_ripple.txt). make corners gives at most RIPPLE_CORNERS uVpp with the plant over the 45 crossings (design/results/corners.txt).
+     - Run, met. The filter's .ac in place (design/filter_ac.sp, the core's output leg and R3 into bgr_filter into 10 pF, extracted core) attenuates 200 kHz by 63.9 dB at tt, 68.2 dB at ss_cold and 59.1 dB at ff_hot (design/results/filter_ac.txt). tran with 12 mV planted on one pair gate (schematic) gives 120 uVpp at tt, 75 uVpp at ss_cold and 205 uVpp at ff_hot, under the 350 uVpp aim (design/results/plant_ripple.txt). make corners gives at most 124 uVpp with the plant over the 45 crossings, at ss, 1.62 V, -40 C (design/results/corners.txt).
    * - R10
      - Without mismatch a circuit that does not chop passes every row, and a settling time taken against the run's own end cannot fail.
      - binding rows could pass on a wrong circuit

@@ -50,7 +50,15 @@ TBD_RESULTS
 
 The core is drawn in Magic by three short scripts over the kit's device generators (layout/*.tcl, built into build/layout by `make layout`). Each cell has a sign-off configuration of its own (signoff/bgr_bjt.toml, bgr_res.toml, bgr_amp.toml) with DRC in the kit's KLayout deck and Magic's full rules, netgen LVS, capacitance extraction and one row measured on the cell alone at tt, ss_cold and ff_hot. In signoff/bandgap.toml each of them has its layout key, so every row of the reference simulates their extraction, while bgr_mirror, bgr_startup, bgr_clkgen, bgr_delay and bgr_filter stay schematic.
 
-TBD_CORE
+The figures below are from `make core` on commit 0eee88d, which runs `signoff run` on each cell's configuration (all three SIGNOFF PASS) and then op, drift and tran of the reference at tt on the extraction.
+
+| Cell | Size | Wiring | Row on the cell alone | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| bgr_bjt | 32.5 x 32.5 um, 1,054 um2 | 13.7 fF | dVbe of Q1 against Q8 at 2 uA each, over VT ln 8 | 1.0123 | 1.0118 | 1.0131 | 0.98 to 1.02 |
+| bgr_res | 58.9 x 202.8 um, 11,945 um2 | 118 fF | R1a over R0 at the core's currents | 10.000 | 10.000 | 10.000 | 9.9 to 10.1 |
+| bgr_amp | 96.5 x 62.9 um, 6,069 um2 | 409 fF | open-loop DC gain in a static phase | 82.9 dB | 86.8 dB | 76.5 dB | at least 60 dB |
+
+On the extraction at tt the reference gives 0.60014 V as the mean of its static phases (the same as the schematic), 0.60032 V chopping, 20.8 ppm/C of drift and 21.05 uA. The dVbe ratio sits 1.2 % above 1 because of the model's reverse Early voltage; a unit lost from Q8 would move it by 6 %. The resistor row reads exactly 10 because every unit is identical, so it guards the wiring more than the matching, which LVS covers too. The layout fault of signoff/bgr_res.toml (tests/faults/bgr_res_r1b_unit_left_out.patch) draws one R1b unit as a dummy and is caught by LVS.
 
 | Cell | Placement | Plot |
 |---|---|---|
@@ -62,7 +70,22 @@ The plots come from `$PYTHON_EXE doc/plot_layout.py` after `make layout`. The am
 
 ## Corners and mismatch
 
-TBD_CORNERS
+`make corners` runs op, psrr, nocgen, tran and drift through `signoff sim design/corners.toml`, which adds the crossing corners to the sign-off configuration, at the 45 crossings of tt, ss, ff, sf and fs with 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, all on the schematic with typical resistors and capacitors. The tran runs carry 12 mV planted on one side of the amplifier's input pair, so that there is an offset to chop. The last run took 51 CPU minutes, 8.3 minutes on seven cores, and every figure is within the specification's limits (design/results/corners.txt):
+
+| Figure | Worst over the crossings | Where |
+|---|---|---|
+| Vref, mean of the static phases | 0.59722 to 0.60072 V | sf, 1.98 V, -40 C; fs, 1.98 V, 27 C |
+| Ripple with 12 mV planted | 124 uVpp | ss, 1.62 V, -40 C |
+| Phase gap | 18.4 ns | ss, 1.62 V, 85 C |
+| DC PSRR | 41.3 dB | fs, 1.62 V, -40 C |
+| Supply current | 21.4 uA | ss, 1.98 V, 27 C |
+| Box-method drift | 23.2 ppm/C | sf, 1.98 V |
+
+The PSRR at 1.62 V and -40 C is set by the mirror's output leg, not the amplifier: legs A and B keep only 0.44 V of Vsd there, and their larger output conductance leaves leg R to follow the supply (design/results/psrr_paths.txt). Every device that must be saturated keeps at least 54 mV above Vdsat at every crossing in both phases (design/results/headroom.txt). Each block's shortest bench at ss_cold, at ff_hot with 1.62 V, and with the passives against the transistors (ss with low R and C, ff with high) met every row (design/results/crossing_runs.txt).
+
+`make mc SEED=7` runs op and tran on 100 mismatch samples at tt with the drawn core extracted. The last run (design/results/mc_seed7.txt) gives a sigma of 1.37 mV for the mean of the static phases and 1.47 mV for the chopped Vref, over a static phase split of 59 mV rms. The widest sample, 170 mV apart, chops to 2.09 mV from its static mean with 130 uVpp of ripple. On two samples (153 and 167 mV apart) tran gives no figure, because vr and vref still differ by 0.26 and 0.29 mV at the end of its window; they are listed in signoff/pending. Run again, the same seed gives the same samples to the printed digits and seed 8 gives others (design/results/mc_repeat.txt). The specification binds sigma on the schematic: the first 30 seed-7 samples with every cell from its schematic give 1.71 mV (design/results/mc_seed7_schematic_op.txt), and the sign-off's own 30 samples 1.53 mV on the extracted core, so the 3 mV row is met on every draw and the 1.5 mV stretch on some.
+
+Since nothing is chopped without an offset, ripple on the extracted core at the corners is read on the 30 sign-off samples (design/results/ripple_mismatch.txt): at most 137 uVpp at ff_hot, 51 uVpp at ss_cold and 85 uVpp at ss, 1.62 V, -40 C (the crossing with the most planted ripple), all on sample 26, and every sample's chopped Vref within 0.92 mV of its static mean. With 12 mV planted on the schematic the ripple is 120 uVpp at tt, 75 uVpp at ss_cold and 205 uVpp at ff_hot (design/results/plant_ripple.txt), and the filter in place attenuates 200 kHz by 64, 68 and 59 dB there (design/results/filter_ac.txt).
 
 ## Set-up
 

@@ -6,7 +6,7 @@ The first make corners planted 12 mV on the amplifier's input pair with ngspice'
 
 ## Cause
 
-Not found. The same end states came with a plant of 1 uV, and without the alter the power-up reached the live state, so the alter itself, not the offset, changed the transient. The first corner runs had also applied the plant only after an unplanted power-up, whose end state is 80 mV away at vr.
+Not found. The same end states came with a plant of 1 uV, and without the alter the power-up reached the live state, so the alter itself, not the offset, changed the transient. Those tests powered up from 0 V on every node, a start that later failed on its own at ff, 1.62 V, -40 C (doc/failures/static-start-initial-state.md), so the two may be related. The first corner runs had also applied the plant only after an unplanted power-up, whose end state is 80 mV away at vr.
 
 ## Fix
 
