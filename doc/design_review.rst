@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan found fourteen faults (R1 to R14), and a second reading of the plan added four cases (S1 to S4). The review of the first landing added L1 to L7, and the review of the work orders for the corners, the drawn core, the model and the logic added W1 to W5. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. The last column says what that test has shown so far and names the run. Rows that are still open are listed in signoff/pending.
+The design review of the plan found fourteen faults (R1 to R14), and a second reading of the plan added four cases (S1 to S4). The review of the first landing added L1 to L7, and the review of the work orders for the corners, the drawn core, the model and the logic added W1 to W5, of which W2, W4 and W5 concern the planted circuit faults, the model and the logic and come with those parts. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. The last column says what that test has shown so far and names the run. Rows that are still open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs margin on gap
      - Gap row at 1.62 and 1.98 V at every corner; 10 ns target at ff, 85 C, 1.62 V.
      - nocgen at both supplies at every corner
-     - Run, met. nocgen gives at least GAP_SIGNOFF ns at the CI corners (sign-off run); the crossing runs give 12.9 ns at ff_hot and 1.62 V and 16.6 ns at ss with low resistors and capacitors (design/results/crossing_runs.txt), and make corners at least 18.4 ns over the 45 crossings (typical resistors and capacitors).
+     - Run, met. nocgen gives at least 12.9 ns at the CI corners, at ff_hot and 1.62 V (the sign-off run of c0696e4); the crossing runs give 12.9 ns at ff_hot and 1.62 V and 16.6 ns at ss with low resistors and capacitors (design/results/crossing_runs.txt), and make corners at least 18.4 ns over the 45 crossings (typical resistors and capacitors).
    * - R9
      - The ripple budget was thin at ff_hot.
      - blocks ripple
@@ -90,7 +90,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs the 30-minute aim
      - tran starts the filter at the static mean; faults aim at single runs.
      - bench CPU times recorded
-     - Run. design/bench_cpu.sh times one run of each bench at ss_cold (design/results/bench_cpu.txt). The whole sign-off run of bandgap.toml with the drawn core took 5 min 37 s on eight cores (36 CPU minutes).
+     - Run, met. design/bench_cpu.sh times one run of each bench at ss_cold (design/results/bench_cpu.txt); tran takes 38.5 s against its 40 s benchmark. .ci/run on a clean clone of c0696e4, with the drawn core and its three configurations, took 6 min 52 s on eight cores (44 CPU minutes).
    * - R14
      - A break-before-make leg chopper leaves va and vb without current during the gap.
      - costs ripple

@@ -23,7 +23,7 @@ This repository holds the schematic of every block as a hand-written ngspice sub
 |---|---|---|
 | bgr_core | vdd vss vg va vb vx vr va_t vb_t phi1b phi2b | bgr_mirror, bgr_bjt and bgr_res |
 | bgr_mirror | vdd vss vg da db dr phi1b phi2b | three degenerated pfet_01v8_lvt legs and the make-before-break A/B leg chopper |
-| bgr_bjt | va vx vss | 1 + 8 pnp_05v5_W3p40L3p40 in a 3×3 common centroid with dummies |
+| bgr_bjt | e1 e8 vss | 1 + 8 pnp_05v5_W3p40L3p40 in a 3×3 common centroid with dummies |
 | bgr_res | va vb vx vr va_t vb_t vss | res_high_po units: R1a and R1b with taps at 0.9, R0, R3 and dummies (written by cells/gen_bgr_res.py) |
 | bgr_amp | vdd vss inp inn vg vbp phi1 phi1b phi2 phi2b | chopped two-stage Miller amplifier, biased from the core current, exports vbp |
 | bgr_startup | vdd vss vg vpt bias_ok | PTAT-share detector, power-on kick and a slowly released pull-down on vg |
@@ -44,7 +44,29 @@ This repository holds the schematic of every block as a hand-written ngspice sub
 
 ## Results
 
-TBD_RESULTS
+All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a clean clone of commit c0696e4 (2026-12-25, with an empty HOME, green in 6 min 52 s of wall time and 44 CPU minutes on eight cores). Each is the worst over the row's corners (tt, ss_cold, ff_hot) or samples (30 mismatch samples at tt). Every run simulated bgr_bjt, bgr_res and bgr_amp from their extraction and the other blocks from their schematics; signoff words each row "on the schematic" because four blocks stay schematic, and the table tags that mix as extracted core. The verdict was SIGNOFF OPEN: every row on transistors is met, and the six rows of the model, chop_seq and its flow, which are not built, are in signoff/pending. Only SIGNOFF PASS is signed off. The three drawn cells' own configurations gave SIGNOFF PASS in the same run.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Vref, chopping, typical | 0.588 to 0.612 V | 0.60032 V | tt | extracted core | met |
+| Vref after start-up, every corner | 0.570 to 0.630 V | 0.59928 to 0.60037 V | all, 1 and 100 us ramps | extracted core | met |
+| Box-method drift | at most 60 ppm/C (stretch 30) | 22.6 ppm/C | ff_hot (18.0 at ss_cold) | extracted core | met, stretch met |
+| Sigma of Vref over mismatch | at most 3 mV (stretch 1.5 mV) | 1.53 mV | tt, 30 samples | extracted core | met, stretch missed |
+| Ripple into 10 pF | at most 500 uVpp | 0.48 uVpp | ff_hot | extracted core | met |
+| Ripple at the worst mismatch sample | at most 500 uVpp | 81.3 uVpp | tt, sample 26 | extracted core | met |
+| Non-overlap gap, 1.62 and 1.98 V | at least 5 ns | 12.9 ns | ff_hot, 1.62 V | extracted core | met |
+| Complete chop periods in the window | exactly 20 | 20 | all | extracted core | met |
+| Chopped against static mean, every sample | at most 3 mV | 0.87 mV | tt, sample 28 | extracted core | met |
+| DC PSRR, worse static phase | at least 40 dB | 48.5 dB | ss_cold | extracted core | met |
+| Supply current, typical | at most 40 uA | 21.05 uA | tt | extracted core | met |
+| Settling to 1 % after a supply ramp | at most 1000 us | 412 us | ss_cold, 100 us ramp | extracted core | met |
+| Phase margin, both static phases | at least 45 deg | 74.1 deg | tt | extracted core | met |
+| Model against transistors | at most 2 mV | | | | not built (pending) |
+| chop_seq bench, reset, flow | | | | | not built (pending) |
+
+Without mismatch nothing is chopped but the switches' own charge, so the ripple row at the three corners says little about the filter; the corner ripple on mismatch samples and with a planted offset is under Corners and mismatch. The drift bench powers the reference up and solves its operating point at 11 temperatures from -40 to 85 C in each static phase (doc/failures/drift-sweep-convergence.md).
+
+One run of each bench at ss_cold takes 6.6 s (op), 44 s (drift), 8.1 s (psrr), 7.5 s (loop), 9.2 s (nocgen), 39 s (tran) and 89 s (startup) of CPU, from design/results/bench_cpu.txt.
 
 ## The drawn core
 
