@@ -41,7 +41,7 @@ def drift(folder, args, notes):
             notes.append(f"phase {phase.upper()} is not in its live state at {', '.join(f'{t:g}' for t in dead)} C "
                          f"(bias_ok low or under {PTAT_LIVE_V * 1e3:g} mV across R0), so no drift is given")
             return []
-        # phase B may be swept from hot to cold; the phases are averaged point by point
+        # the phases are averaged point by point, paired by temperature whatever the sweep order
         order = np.argsort(temp)
         phases[phase] = (temp[order], table.column("vref")[order])
 
