@@ -110,3 +110,6 @@ design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset des
 
 clean:
 	rm -rf build
+
+# the chop sequencer's flow, the model and the datasheet
+include $(wildcard mk/*.mk)
