@@ -31,7 +31,8 @@ test: venv
 signoff: venv
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-check: test layout signoff
+# the flow and the gate netlist are built before sign-off, which reads their reports
+check: test layout flow signoff
 
 # drawn core: Magic over the kit's device generators, GDS into build/layout
 LAYOUTS := bgr_bjt bgr_res bgr_amp

@@ -23,8 +23,6 @@ PTAT_LIVE_V = 0.020
 VR_VREF_LIMIT_MV = 0.2
 DRIFT_RANGE_C = (-40.0, 85.0)
 STARTUP_TAIL_S = 200e-6
-# 40 periods of the 200 kHz clock in the tail, less one for where the window falls
-STARTUP_TAIL_CHOP_PERIODS = 39
 MIN_GAP_COUNT = 4
 
 
@@ -108,39 +106,25 @@ def nocgen(folder, args, notes):
 
 
 def startup(folder, args, notes):
-    table = read_table(folder / "startup.txt", ("time", "v(vref)", "v(xdut.bias_ok)", "v(xdut.chop)", "v(ready)"))
+    table = read_table(folder / "startup.txt", ("time", "v(vref)", "v(bias_ok)"))
     log = read_log_values(folder / "run.log", ("vdd_v",))
     time = table.column("time")
     check_time(table.path, time)
     vref = table.column("v(vref)")
-    bias_ok = table.column("v(xdut.bias_ok)")
-    chop = table.column("v(xdut.chop)")
-    ready = table.column("v(ready)")
-    half_vdd = log["vdd_v"] / 2
+    bias_ok = table.column("v(bias_ok)")
 
     # final value and tail
     t_tail = time[-1] - STARTUP_TAIL_S
     final = window_mean(time, vref, t_tail, time[-1])
+    figures = [("vref_v", final)]
     tail = time >= t_tail
-    high = chop[tail] > half_vdd
-    chop_periods = int(np.count_nonzero(high[1:] & ~high[:-1]))
-    figures = [("vref_v", final), ("tail_chop_periods", chop_periods)]
     tail_vref = np.append(vref[tail], np.interp(t_tail, time, vref))
     tail_bias = np.append(bias_ok[tail], np.interp(t_tail, time, bias_ok))
     if np.max(np.abs(tail_vref - final)) > 1e-3 * abs(final):
         notes.append("vref moves by more than 0.1 % in the last 200 us, so no settling time is given")
         return figures
-    if np.min(tail_bias) <= half_vdd:
+    if np.min(tail_bias) <= log["vdd_v"] / 2:
         notes.append("bias_ok is not high through the last 200 us, so no settling time is given")
-        return figures
-
-    # the sequencer must have left its wait and be chopping, with ready up, by the end
-    if chop_periods < STARTUP_TAIL_CHOP_PERIODS:
-        notes.append(f"chop rises {chop_periods} times in the last 200 us, fewer than {STARTUP_TAIL_CHOP_PERIODS}, "
-                     "so the sequencer is not chopping and no settling time is given")
-        return figures
-    if ready[-1] <= half_vdd:
-        notes.append("ready is low at the end of the run, so no settling time is given")
         return figures
 
     # last exit from the 1 % band

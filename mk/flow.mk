@@ -3,9 +3,8 @@
 
 flow: venv
 	bash flow/run.sh
-	$(PYTHON) flow/gate_spice.py --out build/flow/hoyden_gap.spice --cells-out build/flow/hoyden_gap_cells.toml
+	$(PYTHON) flow/gate_spice.py --out build/flow/hoyden_gap.spice
 
-# the committed copies in cells/, which sign-off compares with the ones just built
+# the committed copy in cells/, which sign-off compares with the one just built
 gate-spice: flow
 	cp build/flow/hoyden_gap.spice cells/hoyden_gap.spice
-	cp build/flow/hoyden_gap_cells.toml cells/hoyden_gap_cells.toml

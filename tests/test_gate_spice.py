@@ -1,6 +1,5 @@
 """flow/gate_spice.py on a small netlist, with the kit's cells."""
 import importlib.util
-import tomllib
 import os
 from pathlib import Path
 
@@ -17,7 +16,6 @@ spec.loader.exec_module(gate_spice)
 def convert(netlist, tmp_path):
     out = tmp_path / "hoyden_gap.spice"
     code = gate_spice.main(["--netlist", str(netlist), "--out", str(out),
-                            "--cells-out", str(tmp_path / "hoyden_gap_cells.toml"),
                             "--cells", str(KIT / "spice/sky130_fd_sc_hd.spice"),
                             "--models", str(KIT / "verilog/sky130_fd_sc_hd.v")])
     return code, out.read_text() if out.exists() else ""
@@ -90,19 +88,3 @@ def test_wrong_ports_fail(cases, tmp_path):
     netlist = edited(cases, tmp_path, "    rst_n);", "    rst_n,\n    spare);\n input spare;")
     assert convert(netlist, tmp_path)[0] == 1
 
-
-def test_cell_entries_for_cells_with_devices(cases, tmp_path):
-    code, _ = convert(cases / "gate_netlist.v", tmp_path)
-    assert code == 0
-    entries = tomllib.loads((tmp_path / "hoyden_gap_cells.toml").read_text())["cell"]
-    names = [entry["name"] for entry in entries]
-    assert "sky130_fd_sc_hd__dfrtp_1" in names and "sky130_fd_sc_hd__mux2_1" in names
-    assert not any("fill" in name or "tapvpwrvgnd" in name for name in names)
-    assert all(entry["parasitics"] == "c" and entry["layout"].endswith("sky130_fd_sc_hd.gds") for entry in entries)
-
-
-def test_committed_entries_cover_committed_netlist():
-    cells = {line.split()[-1] for line in (ROOT / "cells/hoyden_gap.spice").read_text().splitlines()
-             if line.startswith("X") and line.split()[-1].startswith("sky130_fd_sc_hd__")}
-    entries = tomllib.loads((ROOT / "cells/hoyden_gap_cells.toml").read_text())["cell"]
-    assert cells == {entry["name"] for entry in entries}

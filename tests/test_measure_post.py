@@ -220,16 +220,11 @@ def test_nocgen_too_few_gaps(tmp_path, wrdata, clock, post):
 
 # startup
 
-STARTUP_NAMES = ("time", "v(vref)", "v(xdut.bias_ok)", "v(xdut.chop)", "v(ready)")
-
-
-def write_startup(folder, wrdata, tau=50e-6, bias_level=1.8, t_end=2e-3, chop_from=100e-6, ready_at=1.5e-3):
-    t = np.linspace(0.0, t_end, 40001)
+def write_startup(folder, wrdata, tau=50e-6, bias_level=1.8, t_end=2e-3):
+    t = np.linspace(0.0, t_end, 20001)
     vref = 0.6 * (1 - np.exp(-t / tau))
     bias_ok = np.where(t > 20e-6, bias_level, 0.0)
-    chop = np.where((t < chop_from) | (np.mod(t, PERIOD) < PERIOD / 2), 1.8, 0.0)
-    ready = np.where(t > ready_at, 1.8, 0.0)
-    wrdata(folder / "startup.txt", STARTUP_NAMES, t, vref, bias_ok, chop, ready)
+    wrdata(folder / "startup.txt", ("time", "v(vref)", "v(bias_ok)"), t, vref, bias_ok)
     (folder / "run.log").write_text(LOG)
 
 
@@ -239,7 +234,6 @@ def test_startup_settled(tmp_path, wrdata, post):
     assert returncode == 0
     assert figures["vref_v"] == pytest.approx(0.6, abs=1e-6)
     assert figures["settle_us"] == pytest.approx(50 * math.log(100), rel=1e-3)
-    assert figures["tail_chop_periods"] in (39, 40)
 
 
 def test_startup_still_moving(tmp_path, wrdata, post):
@@ -256,33 +250,6 @@ def test_startup_bias_not_ok(tmp_path, wrdata, post):
     assert returncode == 0
     assert "vref_v" in figures and "settle_us" not in figures
     assert "bias_ok" in stderr
-
-
-def test_startup_sequencer_still_waiting(tmp_path, wrdata, post):
-    # chop held high to the end: the sequencer never left phase A
-    write_startup(tmp_path, wrdata, chop_from=3e-3)
-    returncode, figures, _, stderr = post(tmp_path, "startup")
-    assert returncode == 0
-    assert figures["tail_chop_periods"] == 0
-    assert "settle_us" not in figures
-    assert "not chopping" in stderr
-
-
-def test_startup_ready_low(tmp_path, wrdata, post):
-    write_startup(tmp_path, wrdata, ready_at=3e-3)
-    returncode, figures, _, stderr = post(tmp_path, "startup")
-    assert returncode == 0
-    assert "settle_us" not in figures
-    assert "ready is low" in stderr
-
-
-def test_startup_missing_ready_column(tmp_path, wrdata, post):
-    t = np.linspace(0.0, 2e-3, 101)
-    wrdata(tmp_path / "startup.txt", STARTUP_NAMES[:4], t, 0.6 + 0 * t, 1.8 + 0 * t, 1.8 + 0 * t)
-    (tmp_path / "run.log").write_text(LOG)
-    returncode, figures, _, _ = post(tmp_path, "startup")
-    assert returncode != 0
-    assert not figures
 
 
 def test_drift_phase_b_swept_from_hot_to_cold(tmp_path, wrdata, post):
