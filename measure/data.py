@@ -1,5 +1,6 @@
 """Readers for wrdata tables and the deck's run.log."""
 import math
+import os
 import re
 from pathlib import Path
 
@@ -107,3 +108,14 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def run_folder(given=None):
+    """The folder a bench wrote into: the one given, else $SIGNOFF_DIR."""
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no data folder: give --dir or set SIGNOFF_DIR")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such folder")
+    return folder

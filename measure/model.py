@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .data import MeasureError, check_time, read_log_values, read_table
+from .data import MeasureError, check_time, read_log_values, read_table, run_folder
 from .figures import box_drift_ppm
 from .post import PTAT_LIVE_V, refuse_transient_op
 
@@ -614,13 +614,7 @@ def corners(args):
 
 
 def data_folder(args):
-    folder = args.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("no data folder: give --dir or set SIGNOFF_DIR")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no such folder")
-    return folder
+    return run_folder(args.dir)
 
 
 KINDS = {"nodesets": nodesets, "params": params, "compare": compare, "mismatch": mismatch,

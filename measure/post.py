@@ -1,12 +1,11 @@
 """Post-processing of the sign-off benches: python3 -m measure.post KIND."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .data import MeasureError, check_sweep, check_time, read_log_values, read_table
+from .data import MeasureError, check_sweep, check_time, read_log_values, read_table, run_folder
 from .figures import (
     box_drift_ppm,
     chop_error_mv,
@@ -198,13 +197,7 @@ KINDS = {"drift": drift, "tran": tran, "nocgen": nocgen, "startup": startup,
 
 
 def data_folder(args):
-    folder = os.environ.get("SIGNOFF_DIR") or args.dir
-    if not folder:
-        raise MeasureError("no data folder: set SIGNOFF_DIR or give --dir")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no such folder")
-    return folder
+    return run_folder(args.dir)
 
 
 def format_figure(name, value):
@@ -216,7 +209,7 @@ def format_figure(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post", description=__doc__)
     parser.add_argument("kind", choices=sorted(KINDS))
-    parser.add_argument("--dir", help="data folder when SIGNOFF_DIR is not set")
+    parser.add_argument("--dir", help="data folder, default $SIGNOFF_DIR")
     parser.add_argument("--period", type=float, default=5e-6, help="chop period in s (tran)")
     parser.add_argument("--settle", type=float, default=5, help="periods before the window (tran)")
     parser.add_argument("--periods", type=int, default=20, help="periods in the window (tran)")

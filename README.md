@@ -2,21 +2,19 @@
 
 hoyden-gap is a chopper-stabilised 0.600 V bandgap reference on SKY130 for the synthesizer and ADC of a sub-GHz radio. It runs from 1.62 to 1.98 V over −40 to 85 °C and drives a 10 pF load. A Banba current-mode core sums a PTAT and a CTAT current in one leg and turns them into 0.600 V across a resistor. A two-stage error amplifier holds the two BJT legs equal. Its input, its output and the A/B mirror legs are chopped at 200 kHz, so the offsets of the pair, the load and the mirror average out, and a second-order RC filter takes out the square wave that chopping leaves at the core's output.
 
-This repository holds the schematic of every block as a hand-written ngspice subcircuit, the drawn core (the BJT array, the resistor array and the amplifier) as Magic scripts over the kit's device generators, the sign-off benches, the measurement code and the design runs. The chop sequencer, the real-number model and the datasheet are not built yet (see Open items).
+This repository holds the schematic of every block as a hand-written ngspice subcircuit, the drawn core (the BJT array, the resistor array and the amplifier) as Magic scripts over the kit's device generators, the chop sequencer chop_seq in SystemVerilog with its testbenches and its run through the stock OpenROAD flow, a real-number model of the whole part, the sign-off benches, the measurement code, the design runs and the datasheet (doc/datasheet.md). The top level hoyden_gap puts chop_seq's routed gates ahead of bgr_top. The start-up bench still runs bgr_top with the bench's clock, because 2 ms of the part with the gates as transistors did not fit sign-off's time limit (see Open items).
 
 ## Block diagram
 
 ```
- clk ──────────────► bgr_clkgen ── phi1, phi1b, phi2, phi2b ──┐
-                      ▲    ▲  │ vpt                             │
-              bias_ok │    │  └──────────► bgr_startup          │
-                      │    │ va, vbp          │ holds vg low     │
-                      │    │                  ▼                  ▼
- vdd ─┬───────────────┴──  bgr_amp ◄── va_t, vb_t ── bgr_core (bgr_mirror,
-      │                    │ vg ─────────────────────►  bgr_bjt, bgr_res)
-      │                    └──────────────────────────────────┘ │ vr
-      │                                                          ▼
-      └────────────────────────────────────────────────── bgr_filter ──► vref (10 pF)
+                      ┌──────────┐  chop  ┌────────────┐  phi1, phi1b, phi2, phi2b
+ clk, rst_n, ────────►│ chop_seq │───────►│ bgr_clkgen │───────────┬──────────────────┐
+ chop_en, phase       │ (gates)  │        └────────────┘           │                  │
+ ready ◄──────────────│          │          ▲ bias_ok   ▲ va, vbp  ▼                  ▼
+                      └──────────┘          │           └─────── bgr_amp ── vg ──► bgr_core ── vr ──► bgr_filter ──► vref (10 pF)
+                           ▲ bias_ok        │                      ▲ va_t, vb_t      │
+                           └────────────────┴── bgr_startup        └─────────────────┘
+                                                (holds vg low until the PTAT share is there)
 ```
 
 | Block | Ports | Contents |
@@ -31,25 +29,34 @@ This repository holds the schematic of every block as a hand-written ngspice sub
 | bgr_delay | vdd vss in out vpt nbias | the inverted-CMOS delay cell: one inverted stage on lvt devices and a starved restoring inverter |
 | bgr_filter | in out vss | R1f, C1f, R2f, C2f of res_xhigh_po and cap_mim_m3_1 |
 | bgr_top | vdd vss clk vref bias_ok | the reference |
+| chop_seq | clk rst_n chop_en phase bias_ok chop ready | chop sequencer, rtl/chop_seq.sv, routed by the stock OpenROAD flow on sky130hd |
+| hoyden_gap | vdd vss clk rst_n chop_en phase vref ready | chop_seq's routed gates (sky130_fd_sc_hd) ahead of bgr_top, cells/hoyden_gap.spice, written by flow/gate_spice.py |
 
 ## Pins
+
+The pins of hoyden_gap. doc/datasheet.md gives the sequencer's modes and timing in full.
 
 | Pin | Level | Notes |
 |---|---|---|
 | vdd | 1.62 to 1.98 V | about 21 uA at tt |
 | vss | 0 V | substrate and the BJTs' collectors |
-| clk | 0 to vdd, 200 kHz, 50 +- 1 % duty | chop clock, held high for phase A and low for phase B. Each 1 % of duty error moves the chopped Vref by up to about 1 mV on a part whose static phases are 100 mV apart (design/results/duty.txt) |
-| vref | 0.600 V | into 10 pF, no DC load: the filter's output resistance is about 4 Mohm |
-| bias_ok | logic high once the core carries its PTAT current | low during start-up, when bgr_clkgen forces phase A |
+| clk | 0 to vdd, 200 kHz, 50 +- 1 % duty | chop clock, which must run while the part is on. Each 1 % of duty error moves the chopped Vref by up to about 1 mV on a part whose static phases are 100 mV apart (design/results/duty.txt) |
+| rst_n | 0 to vdd, active low | asynchronous reset of chop_seq, which then holds phase A |
+| chop_en | 0 to vdd | high chops; low holds the phase that `phase` selects (low A, high B) |
+| phase | 0 to vdd | |
+| vref | 0.600 V | into 10 pF, no DC load: the output resistance is 2.89 Mohm at tt (design/noise.sp), so 1 nA would move Vref by 2.9 mV |
+| ready | 0 to vdd | high 256 clk periods after reset, the rise of bias_ok or the last mode change; falls with bias_ok |
+
+bias_ok is internal. It rises once the core carries its PTAT current, and while it is low bgr_clkgen forces phase A and chop_seq holds chop high. chop_seq waits 16 clk periods after bias_ok before it chops. Each mode change lands on the clk edge whose level equals the new state, so no pulse on chop is shorter than half a clock period.
 
 ## Results
 
-All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a clean clone of commit c0696e4 (2026-12-25, with an empty HOME, green in 6 min 52 s of wall time and 44 CPU minutes on eight cores). Each is the worst over the row's corners (tt, ss_cold, ff_hot) or samples (30 mismatch samples at tt). Every run simulated bgr_bjt, bgr_res and bgr_amp from their extraction and the other blocks from their schematics; signoff words each row "on the schematic" because four blocks stay schematic, and the table tags that mix as extracted core. The verdict was SIGNOFF OPEN: every row on transistors is met, and the six rows of the model, chop_seq and its flow, which are not built, are in signoff/pending. Only SIGNOFF PASS is signed off. The three drawn cells' own configurations gave SIGNOFF PASS in the same run.
+All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a clean clone of commit 28f6b72 (2026-12-25, with an empty HOME, green in 9 min 16 s of wall time on eight cores). Each is the worst over the row's corners (tt, ss_cold, ff_hot) or samples (30 mismatch samples at tt). Every transistor run simulated bgr_bjt, bgr_res and bgr_amp from their extraction and the other blocks from their schematics; signoff words each such row "on the schematic" because four blocks stay schematic, and the table tags that mix as extracted core. The logic and flow rows judge chop_seq in Icarus and in the flow's reports. The verdict was SIGNOFF PASS for every configuration. Only SIGNOFF PASS is signed off; the project's own open items in signoff/pending hold no row of the specification, and the stretch sigma, which gates nothing, is missed. The three drawn cells' own configurations passed in the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Vref, chopping, typical | 0.588 to 0.612 V | 0.60032 V | tt | extracted core | met |
-| Vref after start-up, every corner | 0.570 to 0.630 V | 0.59928 to 0.60037 V | all, 1 and 100 us ramps | extracted core | met |
+| Vref after start-up, every corner | 0.570 to 0.630 V | 0.59928 to 0.60037 V | all, 1 and 100 us ramps | extracted core, bgr_top with the bench's clock | met |
 | Box-method drift | at most 60 ppm/C (stretch 30) | 22.6 ppm/C | ff_hot (18.0 at ss_cold) | extracted core | met, stretch met |
 | Sigma of Vref over mismatch | at most 3 mV (stretch 1.5 mV) | 1.53 mV | tt, 30 samples | extracted core | met, stretch missed |
 | Ripple into 10 pF | at most 500 uVpp | 0.48 uVpp | ff_hot | extracted core | met |
@@ -59,14 +66,40 @@ All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a
 | Chopped against static mean, every sample | at most 3 mV | 0.87 mV | tt, sample 28 | extracted core | met |
 | DC PSRR, worse static phase | at least 40 dB | 48.5 dB | ss_cold | extracted core | met |
 | Supply current, typical | at most 40 uA | 21.05 uA | tt | extracted core | met |
-| Settling to 1 % after a supply ramp | at most 1000 us | 412 us | ss_cold, 100 us ramp | extracted core | met |
+| Settling to 1 % after a supply ramp | at most 1000 us | 412 us | ss_cold, 100 us ramp | extracted core, bgr_top with the bench's clock | met |
 | Phase margin, both static phases | at least 45 deg | 74.1 deg | tt | extracted core | met |
-| Model against transistors | at most 2 mV | | | | not built (pending) |
-| chop_seq bench, reset, flow | | | | | not built (pending) |
+| Model against transistors | at most 2 mV | 0.029 mV | ss_cold (0.00068 mV at ff_hot) | model against extracted core | met |
+| chop_seq testbench around the model | 0 failures | 0 | RTL and flow netlist | Icarus | met |
+| chop_seq unknown outputs after reset | 0 | 0 | RTL and flow netlist | Icarus | met |
+| chop_seq routing violations | 0 | 0 | routed DRC and antenna | OpenROAD flow | met |
+| chop_seq setup slack, 5 % derate | at least 0 ns | 17.13 ns | slow corner | OpenROAD flow | met |
+| chop_seq hold slack, 5 % derate | at least 0 ns | 0.209 ns | fast corner | OpenROAD flow | met |
 
 Without mismatch nothing is chopped but the switches' own charge, so the ripple row at the three corners says little about the filter; the corner ripple on mismatch samples and with a planted offset is under Corners and mismatch. The drift bench powers the reference up and solves its operating point at 11 temperatures from -40 to 85 C in each static phase (doc/failures/drift-sweep-convergence.md).
 
-One run of each bench at ss_cold takes 6.6 s (op), 44 s (drift), 8.1 s (psrr), 7.5 s (loop), 9.2 s (nocgen), 39 s (tran) and 89 s (startup) of CPU, from design/results/bench_cpu.txt.
+The same run planted three faults in copies of the project, and each was caught:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| one of the four units of bgr_mirror's output leg left out | tests/faults/bgr_mirror_output_unit_left_out.patch | vref, 0.55294 V at tt (the model bench predicts 0.55291 V for it) |
+| phase A's delay path bypassed at phase B's gate in bgr_clkgen | tests/faults/bgr_clkgen_delay_path_bypassed.patch | gap, 0.07 to 0.20 ns at every corner and both supplies |
+| chop_seq's wait after bias_ok one period short, rebuilt through the flow | tests/faults/chop_seq_wait_short.patch | logic_bench, 16 failures (8 on the RTL, 8 on the gates) |
+
+The layout fault of signoff/bgr_res.toml (one R1b unit drawn as a dummy) was caught by LVS.
+
+One run of each bench at ss_cold takes 6.6 s (op), 44 s (drift), 8.1 s (psrr), 7.5 s (loop), 9.2 s (nocgen), 39 s (tran) and 89 s (startup) of CPU, from design/results/bench_cpu.txt. The model bench takes about 80 s a corner (design/results/model.txt).
+
+## The chop sequencer
+
+chop_seq (rtl/chop_seq.sv) drives bgr_clkgen's clock input. It keeps two registers, the level chop shows while clk is high and the level it shows while clk is low, and loads each in the half period in which the other is selected, so that a mode change lands on the edge whose level equals the new state. tb/chop_seq_tb.sv runs it around the real-number model, drives every mode change in both orders at random offsets to clk, drops bias_ok and asserts reset mid-run, and checks chop and ready against a cycle-exact reference and every chop pulse against 2,450 ns. tb/chop_seq_reset_tb.sv drives reset with every input unknown. The logic bench (benches/logic.sh) runs both testbenches on the RTL and on the flow's routed netlist with the kit's Verilog cell models.
+
+`make flow` runs the stock OpenROAD flow on sky130hd (flow/run.sh, flow/config.mk, flow/chop_seq.sdc) with the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, a 5 % derate and a 0.1 ns hold margin, and flow/gate_spice.py writes the routed netlist as kit cells with hoyden_gap above it. The flow bench reads the routed DRC report, the antenna log and the slack of both corners from the flow's reports. The result is 107 cells with devices (24 flip-flops) on a 70 x 70 um die. A rebuild on eight cores gives the same netlist as the committed one, and sign-off compares the two on every run.
+
+cells/hoyden_gap.spice is not simulated by any sign-off bench yet. 2 ms of the whole part with the 1,472 transistors of these gates took about 27 minutes of CPU at tt, never left phase A, and passed signoff's 30-minute limit at ss_cold (doc/failures/startup-gate-level-runtime.md). The start-up bench therefore still drives bgr_top with the bench's clock, and the item is in signoff/pending.
+
+## The model
+
+model/hoyden_gap.sv is a real-number model of the whole part with chop_seq inside it. It holds each static phase's Vref as a quadratic in temperature with a supply term, chops between them with chop from the sequencer, adds the chopped residual and the duty term, filters vr through the filter's two poles, and raises bias_ok from the supply. The model bench (benches/model.sh) simulates the blocks at the bench's corner (the static phases at five temperatures and a second supply, the chopped amplifier in the core's loop, the filter's .ac, bias_ok on supply ramps), writes the model's parameters, runs the model in Icarus and then runs the tran bench's deck on the whole circuit, which the model has not seen. `make model` adds 10,000 draws of the model over mismatch with the sigmas of a 30-sample run: every draw lies within 0.600 V +- 12 mV at 49, 50 and 51 % duty, the sigma is 1.54 mV, and the drift is at most 26.7 ppm/C (design/results/model_yield.txt).
 
 ## The drawn core
 
@@ -115,7 +148,7 @@ Two commands do all the set-up on a fresh machine with the tools below. The firs
 
     make typ
 
-The second runs the tests of the measurement code and `signoff run` on every configuration in signoff/:
+The second runs the tests, builds the layouts and chop_seq's flow, and runs `signoff run` on every configuration in signoff/:
 
     make check
 
@@ -126,11 +159,15 @@ Both build their Python environment in build/venv first. CI runs `.ci/run`, whic
 | Target | What it runs | Result |
 |---|---|---|
 | typ | tran and startup at tt | printed |
-| check | the tests, the layouts and `signoff run` on every configuration in signoff/ | printed |
+| check | the tests, the layouts, the flow and `signoff run` on every configuration in signoff/ | printed |
 | layout | the three Magic scripts | build/layout/*.gds |
 | core | the layouts, their own sign-off, and op, drift and tran at tt on the extraction | printed |
 | corners | the benches at the 45 crossings of process, supply and temperature | design/results/corners.txt |
 | mc SEED=7 | op and tran on 100 mismatch samples at tt with that seed (SAMPLES=N for another count) | design/results/mc_seed7.txt |
+| flow | chop_seq through the stock OpenROAD flow on sky130hd (slow and fast Liberty, 5 % derate), then its gate netlist as SPICE | build/flow |
+| gate-spice | flow, then copies the gate netlist to cells/hoyden_gap.spice | cells/hoyden_gap.spice |
+| model | the model bench at tt, ss_cold and ff_hot, then 10,000 draws of the model over mismatch | design/results/model.txt, model_yield.txt |
+| datasheet | the datasheet's runs, its plots and its generated tables | doc/datasheet.md, doc/datasheet/*.png |
 | design-runs | every design run below, each also a target of its own | design/results/ |
 
 The design runs are design-headroom (every device's saturation margin at the 45 crossings), design-crossings (each block's shortest bench at slow and cold, fast and hot at 1.62 V, and the passives against the transistors), design-ripple-mismatch, design-plant-ripple, design-filter, design-duty, design-startup-held, design-startup-phases, design-chop-gaps, design-mirror-offset, design-amp, design-clkgen, design-delay-cell and design-bench-cpu.
@@ -143,7 +180,9 @@ The design runs are design-headroom (every device's saturation margin at the 45 
 | ngspice 45 | every bench and design run |
 | Magic, netgen, KLayout | the drawn core, its DRC, LVS and extraction (run by signoff), and the layout plots |
 | sky130A under PDK_ROOT | device models and Magic's device generators |
-| Python 3 with numpy and pytest | measurements (measure/) and their tests, installed into build/venv by `make venv` |
+| OpenROAD-flow-scripts (FLOW_HOME), Yosys, OpenROAD | chop_seq's flow (flow/run.sh) |
+| Icarus Verilog 13 | chop_seq's testbenches and the real-number model |
+| Python 3 with numpy, pytest and matplotlib | measurements (measure/), the model's parameters, the datasheet's plots and the tests, installed into build/venv by `make venv` |
 
 The measurements need numpy only. scipy, which the plan names for them, is not used and not installed.
 
@@ -151,14 +190,18 @@ The measurements need numpy only. scipy, which the plan names for them, is not u
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block |
+| cells/ | one subcircuit a block, and hoyden_gap.spice generated from the flow |
+| rtl/, tb/ | chop_seq and its testbenches |
+| flow/ | the flow's script, configuration and constraints, and the gate-netlist writer |
+| model/ | the real-number model and its testbenches |
+| mk/ | the make rules of the flow, the model and the datasheet |
 | layout/ | the Magic scripts of the drawn core |
 | benches/ | sign-off benches (op, drift, psrr, loop, nocgen, tran, startup, and one for each drawn cell), the static start (its node list and the scripts that fill it) and its generator |
 | measure/ | post scripts of the benches and the `make typ` and `make core` summaries |
 | signoff/ | bandgap.toml (leaf cells, benches), bandgap.limits.toml (the specification's limits), one configuration a drawn cell, and pending |
 | design/ | design runs outside sign-off, corners.toml (the crossing corners), results in design/results |
-| doc/ | design_review.rst (the review's faults and what their tests show), failures/ (one note a design failure), the layout plots and their script |
-| tests/ | pytest tests of measure/ and of the loop bench's netlist, inputs in tests/cases, the planted layout fault in tests/faults |
+| doc/ | datasheet.md and its plots and scripts (doc/datasheet/), design_review.rst (the review's faults and what their tests show), failures/ (one note a design failure), the layout plots and their script |
+| tests/ | pytest tests of measure/, the flow's report reader, the gate-netlist writer, the model's parameters, the datasheet's scripts and the loop bench's netlist; inputs in tests/cases; the planted faults in tests/faults |
 
 ## Open items
 
