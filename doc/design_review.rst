@@ -72,7 +72,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - binding rows could pass on a wrong circuit
      - Rows chopping and chopping_mismatch; startup gives a settling time only if the last 200 us stay within 0.1 % with bias_ok high.
      - tran and startup benches; a planted patch holding one phase
-     - The chopping row and the startup gate are in the benches and their tests. The planted circuit faults are two [[fault]] entries of signoff/bandgap.toml. One leaves a unit of the mirror's output leg out, which the vref row catches (tran at tt gives 0.55294 V). The other bypasses phase A's delay path at phase B's gate, which the gap row catches (0.07 to 0.20 ns at every corner and supply in the sign-off run of 28f6b72). A patch that holds the clock generator in one phase and a start-up weakened to settle late are not built.
+     - The chopping row and the startup gate are in the benches and their tests. The planted circuit faults are two [[fault]] entries of signoff/bandgap.toml. One leaves a unit of the mirror's output leg out, which the vref row catches (tran at tt gives 0.55294 V). The other bypasses phase A's delay path at phase B's gate, which the gap row catches (0.07 to 0.20 ns at every corner and supply in the sign-off run of aad050b). A patch that holds the clock generator in one phase and a start-up weakened to settle late are not built.
    * - R11
      - ngspice's transient fallback hands back an unsettled operating point.
      - binding rows could pass on a wrong state
@@ -90,7 +90,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs the 30-minute aim
      - tran starts the filter at the static mean; faults aim at single runs.
      - bench CPU times recorded
-     - Run, met. design/bench_cpu.sh times one run of each bench at ss_cold (design/results/bench_cpu.txt); tran takes 38.5 s against its 40 s benchmark. .ci/run on a clean clone of c0696e4, with the drawn core and its three configurations, took 6 min 52 s on eight cores (44 CPU minutes). With the flow, the model bench and the three planted faults, .ci/run on a clean clone of 28f6b72 took 9 min 16 s on eight cores. The start-up bench with chop_seq's gates did not fit this budget (doc/failures/startup-gate-level-runtime.md).
+     - Run, met. design/bench_cpu.sh times one run of each bench at ss_cold (design/results/bench_cpu.txt); tran takes 38.5 s against its 40 s benchmark. .ci/run on a clean clone of c0696e4, with the drawn core and its three configurations, took 6 min 52 s on eight cores (44 CPU minutes). With the flow, the model bench and the three planted faults, .ci/run on a clean clone of aad050b took 10 min 12 s on eight cores (9 min 16 s for 28f6b72). The start-up bench with chop_seq's gates did not fit this budget (doc/failures/startup-gate-level-runtime.md).
    * - R14
      - A break-before-make leg chopper leaves va and vb without current during the gap.
      - costs ripple
@@ -120,7 +120,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - costs function
      - chop_seq counts the wait and holds clk high; bgr_clkgen forces phase A only while bias_ok is low.
      - clkgen bench with bias_ok rising while clk is low
-     - Run, met. bgr_clkgen forces phase A only while bias_ok is low, and a release with clk low keeps the gap (design/results/clkgen.txt, the _ok_low cases). chop_seq holds chop high until bias_ok has been high for 16 clk periods, which the logic bench checks cycle by cycle. The logic fault ends the wait a period early and gives 16 failures, 8 on the RTL and 8 on the gates rebuilt through the flow (the sign-off run of 28f6b72). The start-up bench still runs bgr_top with the bench's clock, so the wait is not simulated on transistors (signoff/pending, hoyden_gap).
+     - Run, met. bgr_clkgen forces phase A only while bias_ok is low, and a release with clk low keeps the gap (design/results/clkgen.txt, the _ok_low cases). chop_seq holds chop high until bias_ok has been high for 16 clk periods, which the logic bench checks cycle by cycle. The logic fault ends the wait a period early and gives 16 failures, 8 on the RTL and 8 on the gates rebuilt through the flow (the sign-off run of aad050b). The start-up bench still runs bgr_top with the bench's clock, so the wait is not simulated on transistors (signoff/pending, hoyden_gap).
    * - L1
      - The input pair has 10 mV of Vds - Vdsat at fs, 85 C.
      - costs gain and CMRR at a covered corner
@@ -174,7 +174,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - faults check cannot fail
      - Circuit faults go into cells that stay schematic, and a resistor slip goes into the layout script as the layout fault.
      - the two circuit faults of signoff/bandgap.toml and the layout fault of signoff/bgr_res.toml
-     - Run. One of the four units of bgr_mirror's output leg left out cuts the leg's current by 7.9 % and moves Vref from 0.60032 to 0.55294 V (tran at tt), and the model bench predicts 0.55291 V for it. Phase A's delay path bypassed in bgr_clkgen leaves a gap of 0.07 to 0.20 ns. Both were caught in the sign-off run of 28f6b72.
+     - Run. One of the four units of bgr_mirror's output leg left out cuts the leg's current by 7.9 % and moves Vref from 0.60032 to 0.55294 V (tran at tt), and the model bench predicts 0.55291 V for it. Phase A's delay path bypassed in bgr_clkgen leaves a gap of 0.07 to 0.20 ns. Both were caught in the sign-off run of aad050b.
    * - W3
      - Corner ripple on an extraction has no offset to chop.
      - binding row unshown at the corners
@@ -186,10 +186,10 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - a fault reruns 30 transients at every corner
      - Circuit 2 is aimed at the clock generator and caught by the gap row in single runs.
      - nocgen with the planted patch
-     - Run. 0.07 to 0.20 ns against the 5 ns limit, in single nocgen runs at each corner and supply (the sign-off run of 28f6b72). Bypassing only one of the two delay cells inverts the feedback, and the clock generator stops chopping, so nocgen gives no figure.
+     - Run. 0.07 to 0.20 ns against the 5 ns limit, in single nocgen runs at each corner and supply (the sign-off run of aad050b). Bypassing only one of the two delay cells inverts the feedback, and the clock generator stops chopping, so nocgen gives no figure.
    * - W5
      - The logic bench and the gate netlist depended on files that other benches write.
      - logic rows fail in a clean clone
      - make check builds the flow and the gate netlist before signoff run. The logic bench reads its own fixed parameter file (tests/cases/logic_model.params). A [[rebuilt]] entry compares the committed cells/hoyden_gap.spice with the one just built, and the model bench prints its error under as_printed.
      - .ci/run on a clean clone
-     - Done. .ci/run on a clean clone of 28f6b72 built the flow and the gate netlist, and the rebuilt check found it equal to the committed one (built on 2 cores, rebuilt on 8). The logic and flow rows were met there. The kit's gates carry no junction areas in their SPICE, but no sign-off bench simulates them yet, because the start-up bench still runs bgr_top (doc/failures/startup-gate-level-runtime.md).
+     - Done. .ci/run on a clean clone of aad050b built the flow and the gate netlist, and the rebuilt check found it equal to the committed one (built on 2 cores, rebuilt on 8). The logic and flow rows were met there. The kit's gates carry no junction areas in their SPICE, but no sign-off bench simulates them yet, because the start-up bench still runs bgr_top (doc/failures/startup-gate-level-runtime.md).

@@ -51,7 +51,7 @@ bias_ok is internal. It rises once the core carries its PTAT current, and while 
 
 ## Results
 
-All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a clean clone of commit 28f6b72 (2026-12-25, with an empty HOME, green in 9 min 16 s of wall time on eight cores). Each is the worst over the row's corners (tt, ss_cold, ff_hot) or samples (30 mismatch samples at tt). Every transistor run simulated bgr_bjt, bgr_res and bgr_amp from their extraction and the other blocks from their schematics; signoff words each such row "on the schematic" because four blocks stay schematic, and the table tags that mix as extracted core. The logic and flow rows judge chop_seq in Icarus and in the flow's reports. The verdict was SIGNOFF PASS for every configuration. Only SIGNOFF PASS is signed off; the project's own open items in signoff/pending hold no row of the specification, and the stretch sigma, which gates nothing, is missed. The three drawn cells' own configurations passed in the same run.
+All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a clean clone of commit aad050b (2026-12-26, with an empty HOME, green in 10 min 12 s of wall time on eight cores). The run of 28f6b72 before it gave the same table to the printed digits in 9 min 16 s. Each is the worst over the row's corners (tt, ss_cold, ff_hot) or samples (30 mismatch samples at tt). Every transistor run simulated bgr_bjt, bgr_res and bgr_amp from their extraction and the other blocks from their schematics; signoff words each such row "on the schematic" because four blocks stay schematic, and the table tags that mix as extracted core. The logic and flow rows judge chop_seq in Icarus and in the flow's reports. The verdict was SIGNOFF PASS for every configuration. Only SIGNOFF PASS is signed off; the project's own open items in signoff/pending hold no row of the specification, and the stretch sigma, which gates nothing, is missed. The three drawn cells' own configurations passed in the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|

@@ -17,6 +17,6 @@ Not all of it is found. The time is the gates' device evaluations. A 400 us run 
 
 chop_seq's netlist alone, with the kit's cell SPICE, chopped as intended after its wait in a 150 us run. In the whole part it never left phase A, and the netlist with the smaller clock tree stalled at the first clock edge when run alone. Neither was traced to its cause.
 
-## State
+## Fix
 
-The startup bench runs bgr_top with the bench's clock again, so the function and startup rows are judged as before and the sequencer is judged in Icarus on its RTL and its flow netlist (the logic bench). The flow keeps its stock clock tree, whose netlist is the one that ran in ngspice. hoyden_gap.spice is generated and committed, and the hoyden_gap item stays in signoff/pending.
+None yet for the gates. The startup bench runs bgr_top with the bench's clock again, so the function and startup rows are judged as before and the sequencer is judged in Icarus on its RTL and its flow netlist (the logic bench). The flow keeps its stock clock tree, whose netlist is the one that ran in ngspice. hoyden_gap.spice is generated and committed, and the hoyden_gap item stays in signoff/pending.
