@@ -1,4 +1,4 @@
-hoyden-gap model yield inputs: static phases, mirror legs and core resistors on one mismatch sample
+hoyden-gap model yield inputs: static phases and the devices behind each mismatch term, one sample
 .include cells/bgr_core.spice
 .include cells/bgr_top.spice
 
@@ -36,6 +36,25 @@ foreach phase a b
     end
     echo "leg_{$leg}_{$phase}_a = $&leg_current"
   end
+
+  * bipolars, Q1 on va and the eight units of Q8 on vx
+  let q1_current = abs(@q.xdut.xcore.xbjt.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+  let q8_current = 0
+  foreach unit a b c d e f g h
+    let q8_current = q8_current + abs(@q.xdut.xcore.xbjt.xq8{$unit}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie])
+  end
+  let q1_emitter = v(xdut.va)
+  let q8_emitter = v(xdut.vx)
+  echo "q1_{$phase}_a = $&q1_current"
+  echo "q8_{$phase}_a = $&q8_current"
+  echo "q1_emitter_{$phase}_v = $&q1_emitter"
+  echo "q8_emitter_{$phase}_v = $&q8_emitter"
+
+  * amplifier loads
+  let load_1 = @m.xdut.xamp.xml1.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let load_2 = @m.xdut.xamp.xml2.msky130_fd_pr__nfet_01v8_lvt[vth]
+  echo "load_1_vth_{$phase}_v = $&load_1"
+  echo "load_2_vth_{$phase}_v = $&load_2"
   let level = 0
 end
 let supply = v(vdd)

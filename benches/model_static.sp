@@ -4,7 +4,7 @@ hoyden-gap model inputs: static chop phases against temperature and supply, filt
 .include cells/bgr_core.spice
 .include cells/bgr_top.spice
 
-* points.inc sets point_temps, the corner's temperature (temp_corner) and the second supply
+* points.inc sets point_temps and point_supplies, one pair a point, and the corner's point
 .include points.inc
 
 .param clk_level=1 supply={vdd}
@@ -33,7 +33,10 @@ echo "phase temp vdd vref vb vx bias_ok" > static.txt
 let level = 1
 foreach phase a b
   alterparam clk_level = $&level
+  let index = 0
   foreach t $point_temps
+    let index = index + 1
+    alterparam supply = $point_supplies[$&index]
     alterparam start_fresh = 1
     reset
     option temp=$t
@@ -50,15 +53,9 @@ foreach phase a b
     let supply_point = v(vdd)
     echo "$phase $t $&supply_point $&vref_point $&vb_point $&vx_point $&bias_point" >> static.txt
 
-    * at the corner's temperature in phase A: the live state for the chopped block's
-    * nodesets, then the filter's response to a current at vr
-    if $t = $temp_corner
+    * filter response to a current at vr, at the corner's point in phase A
+    if index = $point_corner
       if level = 1
-        echo "node value" > nodes.txt
-        foreach start_node $start_nodes
-          let node_point = v($start_node)
-          echo "$start_node $&node_point" >> nodes.txt
-        end
         ac dec 20 10 1meg
         let response = v(vref) / v(xdut.vr)[0]
         let response_re = real(response)
@@ -67,29 +64,6 @@ foreach phase a b
       end
     end
   end
-  let level = 0
-end
-
-* second supply at the corner's temperature, both phases
-alterparam supply = $supply_other
-let level = 1
-foreach phase a b
-  alterparam clk_level = $&level
-  alterparam start_fresh = 1
-  reset
-  option temp=$temp_corner
-  benches/static_power_up
-  alterparam start_fresh = 0
-  reset
-  option temp=$temp_corner
-  save all
-  op
-  let vref_point = v(vref)
-  let vb_point = v(xdut.vb)
-  let vx_point = v(xdut.vx)
-  let bias_point = v(bias_ok)
-  let supply_point = v(vdd)
-  echo "$phase $temp_corner $&supply_point $&vref_point $&vb_point $&vx_point $&bias_point" >> static.txt
   let level = 0
 end
 .endc

@@ -1,9 +1,16 @@
-# make model: the model bench at the three CI corners, then the mismatch-yield record
+# make model: the model bench at the three CI corners, then the mismatch, drift and duty records
 MODEL_OUT := build/model
 MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_BENCH := signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 2 --out $(MODEL_OUT)/bench
 MODEL_MISMATCH := signoff sim model/mismatch.toml model_mismatch --corner tt --samples 30 --seed 7 --schematic \
 	-j 2 --out $(MODEL_OUT)/mismatch
+MODEL_CLEAN := signoff sim model/mismatch.toml model_mismatch --corner tt --samples 0 --schematic \
+	--out $(MODEL_OUT)/clean
+MODEL_PLANTED := signoff sim model/mismatch.toml model_mismatch --corner tt --samples 0 --schematic \
+	-D cells=$(MODEL_OUT)/plant --out $(MODEL_OUT)/planted
+MODEL_DRIFT := signoff sim $(CONFIG) drift --corner tt --samples 30 --seed 7 --schematic -j 2 --out $(MODEL_OUT)/drift
+MODEL_TRAN := signoff sim $(CONFIG) tran --corner tt --samples 0 --schematic --out $(MODEL_OUT)/tran
+MODEL_PARAMS := $(MODEL_OUT)/bench/spec/model/tt/model/model.params
 MODEL_DRAWS ?= 10000
 MODEL_SEED ?= 1
 
@@ -17,7 +24,16 @@ model: venv
 	$(PYTHON) -m measure.model corners --dir $(MODEL_OUT)/bench --corners $(MODEL_CORNERS) \
 		--out design/results/model.txt --command "$(MODEL_BENCH)"
 	$(MODEL_MISMATCH) > $(MODEL_OUT)/mismatch.log 2>&1 || echo "make model: signoff sim exited with $$?; see $(MODEL_OUT)/mismatch.log"
-	$(PYTHON) -m measure.model yield --params $(MODEL_OUT)/bench/spec/model/tt/model/model.params \
-		--mismatch $(MODEL_OUT)/mismatch --draws $(MODEL_DRAWS) --seed $(MODEL_SEED) --work $(MODEL_OUT)/yield \
+	$(MODEL_CLEAN) > $(MODEL_OUT)/clean.log 2>&1 || echo "make model: signoff sim exited with $$?; see $(MODEL_OUT)/clean.log"
+	$(PYTHON) -m measure.model plant --cells cells --out $(MODEL_OUT)/plant
+	$(MODEL_PLANTED) > $(MODEL_OUT)/planted.log 2>&1 || echo "make model: signoff sim exited with $$?; see $(MODEL_OUT)/planted.log"
+	$(MODEL_DRIFT) > $(MODEL_OUT)/drift.log 2>&1 || echo "make model: signoff sim exited with $$?; see $(MODEL_OUT)/drift.log"
+	$(PYTHON) -m measure.model yield --params $(MODEL_PARAMS) --mismatch $(MODEL_OUT)/mismatch \
+		--clean $(MODEL_OUT)/clean --planted $(MODEL_OUT)/planted --drift $(MODEL_OUT)/drift \
+		--draws $(MODEL_DRAWS) --seed $(MODEL_SEED) --work $(MODEL_OUT)/yield \
 		--out design/results/model_yield.txt --command "make model" --mismatch-command "$(MODEL_MISMATCH)"
-	cat design/results/model.txt design/results/model_yield.txt
+	$(MODEL_TRAN) > $(MODEL_OUT)/tran.log 2>&1 || echo "make model: signoff sim exited with $$?; see $(MODEL_OUT)/tran.log"
+	$(PYTHON) -m measure.model duty --params $(MODEL_PARAMS) --mismatch $(MODEL_OUT)/mismatch \
+		--tran $(MODEL_OUT)/tran --jobs 2 --work $(MODEL_OUT)/duty --out design/results/model_duty.txt \
+		--command "make model"
+	cat design/results/model.txt design/results/model_yield.txt design/results/model_duty.txt

@@ -1,9 +1,9 @@
 // Real-number model of the hoyden-gap reference, for Icarus. Each static chop phase is a
-// quadratic in temperature fitted to the core's static points, which we split into the PTAT
-// share and the rest so that mismatch can scale each, plus a supply term. While chopping, vr
-// is a square wave between the two phases that follows chop from chop_seq, with the chopped
-// residual on top, and the filter's two poles turn it into vref and its ripple. vref stays at
-// 0 V until bias_ok, which follows vdd with the start-up's thresholds and delay.
+// quadratic in temperature through the core's static points at -40, 27 and 85 C, split into
+// the PTAT share and the rest so that mismatch can scale each, plus a linear supply term.
+// While chopping, vr is a square wave between the two phases that follows chop from chop_seq,
+// with the chopped residual on top, and the filter's two poles turn it into vref. vref stays
+// at 0 V until bias_ok, which follows vdd with the start-up's two thresholds and its delay.
 `timescale 1ns / 1ps
 
 module hoyden_gap #(
@@ -97,13 +97,15 @@ module hoyden_gap #(
     vdd_on_v        = values[13];
     vdd_off_v       = values[14];
     t_bias_s        = values[15];
-    if (filter_pole1_hz <= 0.0 || filter_pole2_hz <= 0.0 || t_bias_s < 0.0 || vdd_on_v < vdd_off_v)
+    if (filter_pole1_hz <= 0.0 || filter_pole2_hz <= 0.0 || t_bias_s < 0.0 || vdd_on_v <= 0.0 || vdd_off_v <= 0.0)
       $fatal(1, "hoyden_gap: %s: poles, delay or supply thresholds out of range", PARAMS);
     loaded = 1'b1;
   end
 
   // mismatch, set by a testbench for the yield record
   real offset_split_v = 0.0;  // phase A minus phase B, added to the fitted split
+  real bjt_error      = 0.0;  // Q8 against Q1, as a share of the PTAT drop
+  real amp_load_v     = 0.0;  // the amplifier loads' offset, as it moves both phases
   real mirror_error   = 0.0;  // output leg against the mean of legs A and B
   real r3_r0_error    = 0.0;
   real r3_r1_error    = 0.0;  // R1 is the mean of R1a and R1b
@@ -127,9 +129,9 @@ module hoyden_gap #(
     real ptat  = ptat_v * kelvin(celsius) / kelvin(temp_ref_c);
     real ctat  = fitted_phase(phase_b, celsius) - ptat;
     real split = phase_b ? -offset_split_v / 2.0 : offset_split_v / 2.0;
-    return (1.0 + mirror_error) * ((1.0 + r3_r0_error) * ptat
+    return (1.0 + mirror_error) * ((1.0 + r3_r0_error) * (1.0 + bjt_error) * ptat
              + (1.0 + r3_r1_error) * (1.0 + (1.0 / $ln(8.0) + 0.5) * r1a_r1b_error) * ctat)
-           + supply_gain * (supply - vdd_ref_v) + other_offset_v + split;
+           + supply_gain * (supply - vdd_ref_v) + amp_load_v + other_offset_v + split;
   endfunction
 
   // mean of vr over a chop period whose phase A lasts duty of it
@@ -140,17 +142,21 @@ module hoyden_gap #(
   endfunction
 
   // bias_ok
-  bit supply_up = 1'b0;
+  // The delay starts where vdd crosses vdd_on, and bias_ok is held low below vdd_off. At
+  // ss_cold vdd_on can lie under vdd_off, so neither threshold may replace the other.
+  bit supply_up = 1'b0, armed = 1'b0;
 
   always @(vdd, loaded)
     if (loaded) begin
-      if (vdd < vdd_off_v) bias_ok = 1'b0;
       supply_up = (vdd >= vdd_on_v);
+      if (!supply_up && vdd < vdd_off_v) armed = 1'b0;
+      bias_ok = armed && vdd >= vdd_off_v;
     end
 
   always @(posedge supply_up) begin : bias_delay
     #(t_bias_s * 1s);
-    bias_ok = 1'b1;
+    armed   = 1'b1;
+    bias_ok = (vdd >= vdd_off_v);
   end
 
   always @(negedge supply_up) disable bias_delay;

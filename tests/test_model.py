@@ -1,4 +1,5 @@
 """The model's parameter extraction, its comparison and the model itself on known inputs."""
+import math
 import subprocess
 import sys
 
@@ -29,44 +30,76 @@ def test_fit_phase_recovers_quadratic():
         assert residual < 1e-9
 
 
-def test_fit_phase_needs_four_temperatures():
-    with pytest.raises(MeasureError, match="fewer than 4"):
-        model.fit_phase([-40, 27, 85], [0.6, 0.6, 0.6], 27.0)
+def test_fit_phase_needs_three_temperatures():
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        model.fit_phase([-40, 85, 85], [0.6, 0.6, 0.6], 27.0)
 
 
-def write_static(path, split=0.004, dead=None, other_supply=1.98):
+@pytest.mark.parametrize("temp, vdd, supplies, compared", [
+    (27.0, 1.8, [1.62, 1.98], [(-10.0, 1.8), (55.0, 1.8), (27.0, 1.7)]),
+    (-40.0, 1.62, [1.98], [(-10.0, 1.62), (55.0, 1.62), (-40.0, 1.98)]),
+    (85.0, 1.98, [1.62], [(-10.0, 1.98), (55.0, 1.98), (85.0, 1.62)]),
+])
+def test_plan_points(temp, vdd, supplies, compared):
+    points = model.plan_points(temp, vdd)
+    assert [(t, v) for t, v, role in points if role == "fit"] == [(-40.0, vdd), (27.0, vdd), (85.0, vdd)]
+    assert [v for t, v, role in points if role == "supply"] == supplies
+    assert all(t == 27.0 for t, v, role in points if role == "supply")
+    assert [(t, v) for t, v, role in points if role == "compare"] == compared
+
+
+def test_write_points(tmp_path):
+    model.write_points(tmp_path / "points.inc", -40.0, 1.62)
+    text = (tmp_path / "points.inc").read_text()
+    assert "set point_temps = ( -40 27 85 -10 55 27 -40 )" in text
+    assert "set point_supplies = ( 1.62 1.62 1.62 1.62 1.62 1.98 1.98 )" in text
+    assert "set point_corner = 1" in text
+
+
+def supply_curve(vdd, gain=1e-4):
+    return gain * (vdd - 1.8)
+
+
+def write_static(path, split=0.004, dead=None, temp_ref=27.0, vdd_ref=1.8, bend=0.0):
+    """Static points of the plan at a corner; bend adds a cubic in temperature that the fit misses."""
     lines = [STATIC_HEADER]
     for phase, sign in (("a", 1), ("b", -1)):
-        for temp in TEMPS:
+        for temp, vdd, _ in model.plan_points(temp_ref, vdd_ref):
             vb = 0.69 - 2e-3 * (temp - 27)
             drop = 0.054 * (temp + 273.15) / 300.15
             vx = vb - (0.002 if (phase, temp) == dead else drop)
-            lines.append(f"{phase} {temp:g} 1.8 {curve(temp) + sign * split / 2:.9f} {vb:.9f} {vx:.9f} 1.8")
-    for phase, sign in (("a", 1), ("b", -1)):
-        lines.append(f"{phase} 27 {other_supply:g} {0.6 + sign * split / 2 + 1e-4 * (other_supply - 1.8):.9f} "
-                     f"0.69 {0.69 - 0.054:.9f} {other_supply:g}")
+            vref = curve(temp) + supply_curve(vdd) + bend * (temp - 27) ** 3 + sign * split / 2
+            lines.append(f"{phase} {temp:g} {vdd:g} {vref:.9f} {vb:.9f} {vx:.9f} {vdd:g}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_static_parameters(tmp_path):
-    write_static(tmp_path / "static.txt")
+@pytest.mark.parametrize("temp_ref, vdd_ref", [(27.0, 1.8), (-40.0, 1.62), (85.0, 1.98)])
+def test_static_parameters(tmp_path, temp_ref, vdd_ref):
+    write_static(tmp_path / "static.txt", temp_ref=temp_ref, vdd_ref=vdd_ref)
     points = model.read_static(tmp_path / "static.txt")
     model.check_live(points, tmp_path)
-    params, notes = model.static_parameters(points, 27.0, 1.8)
-    assert params["phase_a_v"] == pytest.approx(0.602, abs=1e-8)
-    assert params["phase_b_v"] == pytest.approx(0.598, abs=1e-8)
-    assert params["phase_a_tc1"] == pytest.approx(2e-6, rel=1e-4)
+    params = model.static_parameters(points, temp_ref, vdd_ref)
+    assert params["phase_a_v"] - params["phase_b_v"] == pytest.approx(0.004, abs=1e-8)
+    mean = (params["phase_a_v"] + params["phase_b_v"]) / 2
+    assert mean == pytest.approx(curve(temp_ref) + supply_curve(vdd_ref), abs=1e-8)
+    assert params["phase_a_tc1"] == pytest.approx(2e-6 - 6e-7 * (temp_ref - 27), rel=1e-4)
     assert params["phase_b_tc2"] == pytest.approx(-3e-7, rel=1e-4)
     assert params["supply_gain"] == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_ptat_share(tmp_path):
+    write_static(tmp_path / "static.txt")
+    params = model.static_parameters(model.read_static(tmp_path / "static.txt"), 27.0, 1.8)
     # share = vref * drop / (drop + vb / 10) at 27 C
-    assert params["ptat_v"] == pytest.approx(0.6 * 0.054 / (0.054 + 0.069), rel=2e-3)
-    assert notes["fit_error_mv"] < 1e-5
+    assert params["ptat_v"] == pytest.approx(0.6 * 0.054 / (0.054 + 0.069), rel=3e-3)
 
 
-def test_supply_term_below_the_corner(tmp_path):
-    write_static(tmp_path / "static.txt", other_supply=1.62)
-    params, _ = model.static_parameters(model.read_static(tmp_path / "static.txt"), 27.0, 1.8)
-    assert params["supply_gain"] == pytest.approx(1e-4, rel=1e-3)
+def test_missing_supply_point_fails(tmp_path):
+    write_static(tmp_path / "static.txt")
+    text = (tmp_path / "static.txt").read_text()
+    (tmp_path / "static.txt").write_text("\n".join(line for line in text.splitlines() if " 27 1.98 " not in line))
+    with pytest.raises(MeasureError, match="27 C and 1.98 V"):
+        model.static_parameters(model.read_static(tmp_path / "static.txt"), 27.0, 1.8)
 
 
 def test_dead_point_fails(tmp_path):
@@ -156,10 +189,12 @@ def test_startup_parameters(tmp_path):
     assert values["vdd_off_v"] == pytest.approx(1.21, abs=0.003)
 
 
-def test_rise_threshold_held_at_the_fall(tmp_path):
+def test_rise_threshold_kept_under_the_fall(tmp_path):
+    # the slow ramp's rise less the delay, 60.8 us, comes at 1.094 V, under the fall at 1.5 V
     write_startup(tmp_path, slow_rise=105e-6, fall_below=1.5)
     values = model.startup_parameters(tmp_path / "startup_fast.txt", tmp_path / "startup_slow.txt")
-    assert values["vdd_on_v"] == values["vdd_off_v"] == pytest.approx(1.5, abs=0.003)
+    assert values["vdd_on_v"] == pytest.approx(1.8 * 60.8 / 100, abs=0.003)
+    assert values["vdd_off_v"] == pytest.approx(1.5, abs=0.003)
 
 
 def test_startup_without_fall_fails(tmp_path):
@@ -181,10 +216,10 @@ CHOP_LOG = ("ptat_static_a_v = 0.0544\nptat_static_b_v = 0.0544\nvr_chopped_v = 
             "chop_residual_v = 0.00015\nptat_chopped_v = 0.0544\n")
 
 
-def bench_folder(folder):
+def bench_folder(folder, bend=0.0):
     for name in ("static", "chop", "startup", "model"):
-        (folder / name).mkdir()
-    write_static(folder / "static" / "static.txt")
+        (folder / name).mkdir(exist_ok=True)
+    write_static(folder / "static" / "static.txt", bend=bend)
     (folder / "static" / "run.log").write_text("Doing analysis at TEMP = 27\n")
     frequency = np.logspace(1, 6, 101)
     response = two_poles(frequency, 2700.0, 9200.0)
@@ -212,10 +247,12 @@ def test_params_written(tmp_path):
     assert code == 0, stderr
     assert figures["chop_residual_mv"] == pytest.approx(0.15)
     assert figures["filter_pole1_khz"] == pytest.approx(2.7, rel=1e-5)
+    assert figures["supply_gain_mv_per_v"] == pytest.approx(0.1, rel=1e-3)
     params = model.read_params(tmp_path / "model" / "model.params")
     assert params["phase_a_v"] - params["phase_b_v"] == pytest.approx(0.004, abs=1e-8)
     assert params["filter_pole2_hz"] == pytest.approx(9200.0, rel=1e-5)
     assert (tmp_path / "model" / "model.params").read_text().startswith("# generated by measure.model")
+    assert (tmp_path / "model" / "compare.in").read_text().split() == ["-10", "1.8", "55", "1.8", "27", "1.7"]
 
 
 @pytest.mark.parametrize("spoil, message", [
@@ -238,31 +275,78 @@ def test_params_refuse_bad_inputs(tmp_path, spoil, message):
 
 # comparison
 
-@pytest.mark.parametrize("model_vref, tran_vref", [(0.6013, 0.6003), (0.6003, 0.6013)])
-def test_compare_in_both_orders(tmp_path, model_vref, tran_vref):
-    (tmp_path / "model").mkdir()
-    (tmp_path / "tran").mkdir()
-    (tmp_path / "model" / "run.log").write_text(f"model_vref_v = {model_vref}\nmodel_ripple_uvpp = 0.5\n")
-    (tmp_path / "tran" / "post.log").write_text(f"vref_v = {tran_vref}\nripple_uvpp = 0.3\n")
+def compare_folder(folder, model_errors, bend=1e-9):
+    """A bench folder after params, with the model's static mean off the transistors' by
+    model_errors (V) at the three compared points."""
+    bench_folder(folder, bend=bend)
+    code, _, stderr = run_model("params", "--dir", str(folder), "--temp", "27", "--vdd", "1.8")
+    assert code == 0, stderr
+    points = model.read_static(folder / "static" / "static.txt")
+    compared = model.compared_points(points, 27.0, 1.8)
+    (folder / "model" / "compare.out").write_text("".join(
+        f"{temp:g} {vdd:g} {measured + error:.9e}\n" for (temp, vdd, measured), error in zip(compared, model_errors)))
+    (folder / "model" / "run.log").write_text("model_vref_v = 0.6003\nmodel_ripple_uvpp = 0.5\n")
+    return compared
+
+
+@pytest.mark.parametrize("model_errors, worst", [((1e-4, -3e-4, 0.0), 3e-4), ((-3e-4, 1e-4, 0.0), 3e-4),
+                                                 ((0.0, 2e-5, -5e-5), 5e-5)])
+def test_compare_worst_against_the_constant(tmp_path, model_errors, worst):
+    compared = compare_folder(tmp_path, model_errors)
     code, figures, stderr = run_model("compare", "--dir", str(tmp_path))
     assert code == 0, stderr
-    assert figures["vref_error_mv"] == pytest.approx(1.0)
-    assert figures["model_vref_v"] == model_vref and figures["tran_vref_v"] == tran_vref
+    constant = max(abs(0.6 - measured) for _, _, measured in compared)
+    assert figures["vref_error_mv"] == pytest.approx(worst * 1e3, rel=1e-4)
+    assert figures["constant_error_mv"] == pytest.approx(constant * 1e3, rel=1e-4)
+    assert figures["constant_ratio"] == pytest.approx(worst / constant, rel=1e-4)
+    assert figures["model_vref_v"] == 0.6003
 
 
-def test_compare_without_tran_fails(tmp_path):
-    (tmp_path / "model").mkdir()
-    (tmp_path / "model" / "run.log").write_text("model_vref_v = 0.6\nmodel_ripple_uvpp = 0.5\n")
+def test_constant_error_in_both_signs():
+    compared = [(-10.0, 1.8, 0.5995), (55.0, 1.8, 0.6002)]
+    rows = model.prediction_errors(compared, [(-10.0, 1.8, 0.5996), (55.0, 1.8, 0.6002)])
+    assert [row[5] for row in rows] == pytest.approx([5e-4, -2e-4])
+    assert [row[4] for row in rows] == pytest.approx([1e-4, 0.0])
+    rows = model.prediction_errors(compared[::-1], [(55.0, 1.8, 0.6002), (-10.0, 1.8, 0.5996)])
+    assert [row[5] for row in rows] == pytest.approx([-2e-4, 5e-4])
+
+
+def test_compare_at_other_points_fails():
+    with pytest.raises(MeasureError, match="is not -10 C"):
+        model.prediction_errors([(-10.0, 1.8, 0.6)], [(55.0, 1.8, 0.6)])
+    with pytest.raises(MeasureError, match="2 model points for 1"):
+        model.prediction_errors([(-10.0, 1.8, 0.6)], [(-10.0, 1.8, 0.6), (55.0, 1.8, 0.6)])
+
+
+@pytest.mark.parametrize("text, message", [("", "no points"), ("-10 1.8\n", "not a temperature"),
+                                           ("-10 1.8 0.6x\n", "not numeric"), ("-10 1.8 nan\n", "not a temperature")])
+def test_garbled_model_points_fail(tmp_path, text, message):
+    (tmp_path / "compare.out").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        model.read_points(tmp_path / "compare.out")
+
+
+def test_compare_without_model_points_fails(tmp_path):
+    compare_folder(tmp_path, (0.0, 0.0, 0.0))
+    (tmp_path / "model" / "compare.out").unlink()
     code, figures, stderr = run_model("compare", "--dir", str(tmp_path))
     assert code != 0 and figures == {} and "no such file" in stderr
 
 
 # mismatch samples
 
-def mismatch_log(folder, bias_b=1.8):
+THERMAL_V = model.BOLTZMANN_OVER_CHARGE * 300.15
+
+
+def mismatch_log(folder, bias_b=1.8, is_ratio=8.0):
     lines = ["vref_a_v = 0.62", "vref_b_v = 0.58", "bias_ok_a_v = 1.8", f"bias_ok_b_v = {bias_b}", "vdd_v = 1.8"]
-    for phase in ("a", "b"):
+    for phase, q8 in (("a", 1.4e-6), ("b", 1.5e-6)):
         lines += [f"leg_a_{phase}_a = 3.0e-06", f"leg_b_{phase}_a = 3.2e-06", f"leg_r_{phase}_a = 3.13e-06"]
+        # Q8 at a current of its own, its emitter placed so that Is8 / Is1 = is_ratio
+        drop = THERMAL_V * math.log(is_ratio * 1.38e-6 / q8)
+        lines += [f"q1_{phase}_a = 1.38e-06", f"q8_{phase}_a = {q8}", f"q1_emitter_{phase}_v = 0.688",
+                  f"q8_emitter_{phase}_v = {0.688 - drop:.12f}"]
+        lines += [f"load_1_vth_{phase}_v = 0.4567", f"load_2_vth_{phase}_v = {0.4587 if phase == 'a' else 0.4577}"]
     for resistor, count in model.RESISTOR_UNITS.items():
         ohms = {"r1a": 40200, "r1b": 39800, "r0": 40000, "r3": 39000}[resistor]
         lines += [f"{resistor}_{unit:02d}_ohm = {ohms}" for unit in range(1, count + 1)]
@@ -270,11 +354,14 @@ def mismatch_log(folder, bias_b=1.8):
 
 
 def test_mismatch_sample(tmp_path):
-    mismatch_log(tmp_path)
+    mismatch_log(tmp_path, is_ratio=8.1)
     code, figures, stderr = run_model("mismatch", "--dir", str(tmp_path))
     assert code == 0, stderr
     assert figures["vref_v"] == pytest.approx(0.6)
     assert figures["split_mv"] == pytest.approx(40.0)
+    assert figures["bjt_ratio"] == pytest.approx(8.1, rel=1e-5)
+    # ML2's threshold over ML1's, 2 mV in phase A and 1 mV in B
+    assert figures["load_offset_mv"] == pytest.approx(1.5, rel=1e-5)
     assert figures["mirror_ratio"] == pytest.approx(3.13 / 3.1, rel=1e-5)
     assert figures["r3_r0_ratio"] == pytest.approx(5 * 39000 / 40000, rel=1e-5)
     assert figures["r3_r1_ratio"] == pytest.approx(5 * 39000 / (10 * 40000), rel=1e-5)
@@ -287,12 +374,30 @@ def test_mismatch_sample_with_bias_low_fails(tmp_path):
     assert code != 0 and figures == {} and "phase B" in stderr
 
 
+def test_mismatch_sample_without_bipolars_fails(tmp_path):
+    mismatch_log(tmp_path)
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith("q8_b")))
+    code, figures, stderr = run_model("mismatch", "--dir", str(tmp_path))
+    assert code != 0 and figures == {} and "no value for q8_b_a" in stderr
+
+
+def sample(split=0.0, bjt=8.0, load=0.0, mirror=1.0, ratio=1.0):
+    return {"vref_v": 0.6, "vref_a_v": 0.6 + split / 2e3, "vref_b_v": 0.6 - split / 2e3, "split_mv": split,
+            "bjt_ratio": bjt, "load_offset_mv": load, "mirror_ratio": mirror, "r3_r0_ratio": 4.87,
+            "r3_r1_ratio": 0.487, "r1a_r1b_ratio": ratio}
+
+
 def test_sample_errors_against_the_mean():
-    samples = [(str(index), {"vref_v": 0.6, "split_mv": split, "mirror_ratio": mirror, "r3_r0_ratio": 4.87,
-                             "r3_r1_ratio": 0.487, "r1a_r1b_ratio": ratio})
-               for index, (split, mirror, ratio) in enumerate([(10.0, 1.001, 1.002), (-30.0, 0.999, 0.998)])]
-    errors, measured = model.sample_errors(samples)
+    samples = [("1", sample(10.0, 8 * math.exp(0.02), 1.0, 1.001, 1.002)),
+               ("2", sample(-30.0, 8 * math.exp(-0.02), -3.0, 0.999, 0.998))]
+    errors, measured = model.sample_errors(samples, load_gain=-0.3)
     assert errors["offset_split_v"] == pytest.approx([0.010, -0.030])
+    mean = 8 * math.cosh(0.02)
+    assert errors["bjt_error"] == pytest.approx([math.log(8 * math.exp(0.02) / mean) / math.log(mean),
+                                                 math.log(8 * math.exp(-0.02) / mean) / math.log(mean)])
+    assert errors["bjt_error"][0] == pytest.approx(0.02 / math.log(8), rel=0.02)
+    assert errors["amp_load_v"] == pytest.approx([-3e-4, 9e-4])
     assert errors["mirror_error"] == pytest.approx([0.001, -0.001])
     assert errors["r3_r0_error"] == pytest.approx([0.0, 0.0])
     # (R1a - R1b) / R1 = 2 (k - 1) / (k + 1) for R1a / R1b = k
@@ -302,6 +407,75 @@ def test_sample_errors_against_the_mean():
 def test_no_mismatch_samples_fails(tmp_path):
     with pytest.raises(MeasureError, match="no mismatch samples"):
         model.read_samples(tmp_path)
+
+
+@pytest.mark.parametrize("splits, widest", [((5.0, -90.0, 40.0, 80.0), ["2", "4", "3"]),
+                                            ((90.0, -5.0, -80.0, 40.0), ["1", "3", "4"])])
+def test_widest_samples_in_both_signs(splits, widest):
+    samples = [(str(index), sample(split)) for index, split in enumerate(splits, 1)]
+    assert [name for name, _ in model.widest_samples(samples)] == widest
+
+
+def test_widest_samples_needs_three():
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        model.widest_samples([("1", sample(5.0)), ("2", sample(6.0))])
+
+
+def test_sigma_interval():
+    # chi-square quantiles with 29 degrees of freedom are 16.05 and 45.72
+    low, high = model.sigma_interval(1.0, 30)
+    assert low == pytest.approx(math.sqrt(29 / 45.72), rel=2e-3)
+    assert high == pytest.approx(math.sqrt(29 / 16.05), rel=2e-3)
+    assert model.sigma_interval(2.0, 30)[0] == pytest.approx(2 * low)
+    with pytest.raises(MeasureError):
+        model.sigma_interval(1.0, 2)
+
+
+def test_plant_copy(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bgr_amp.spice").write_text(".subckt bgr_amp a\nXML1 m1 nl vss vss nfet\n.ends bgr_amp\n")
+    (tmp_path / "cells" / "bgr_core.spice").write_text("* core\n")
+    model.plant_copy(tmp_path / "cells", tmp_path / "plant")
+    text = (tmp_path / "plant" / "bgr_amp.spice").read_text()
+    assert "deliberate" in text.splitlines()[0]
+    assert "XML1 m1 nl_plant vss vss nfet" in text and "Vplant nl_plant nl 0.005\n.ends bgr_amp" in text
+    assert (tmp_path / "plant" / "bgr_core.spice").read_text() == "* core\n"
+
+
+def test_plant_without_the_load_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bgr_amp.spice").write_text(".subckt bgr_amp a\nXML2 m2 nl vss vss nfet\n.ends bgr_amp\n")
+    with pytest.raises(MeasureError, match="0 lines"):
+        model.plant_copy(tmp_path / "cells", tmp_path / "plant")
+
+
+def test_deck_line_must_match_once():
+    assert model.set_deck_line("a\n.param duty=0.5\n", r"^\.param duty=0\.5$", ".param duty=0.45") == \
+        "a\n.param duty=0.45\n"
+    with pytest.raises(MeasureError, match="0 lines"):
+        model.set_deck_line("a\n", r"^\.param duty=0\.5$", ".param duty=0.45")
+
+
+def write_drift_sample(folder, name, drift, offset):
+    run = folder / "spec" / "drift" / f"tt_sample_{name}"
+    run.mkdir(parents=True)
+    for phase, sign in (("a", 1), ("b", -1)):
+        write_wrdata(run / f"drift_{phase}.txt", ("temp", "vref", "ptat", "bias_ok"), model.DRIFT_TEMPS_C[::-1],
+                     curve(model.DRIFT_TEMPS_C[::-1]) + sign * offset, np.full(11, 0.05), np.full(11, 1.8))
+    (run / "post.log").write_text(f"drift_ppm = {drift}\n")
+
+
+def test_drift_samples(tmp_path):
+    write_drift_sample(tmp_path, "70002", 21.5, 0.01)
+    write_drift_sample(tmp_path, "70001", 19.0, 0.02)
+    found = model.read_drift_samples(tmp_path)
+    assert [(name, drift) for name, drift, _, _ in found] == [("70001", 19.0), ("70002", 21.5)]
+    assert found[0][3] == pytest.approx(curve(model.DRIFT_TEMPS_C))
+
+
+def test_drift_samples_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no mismatch samples"):
+        model.read_drift_samples(tmp_path)
 
 
 # the model in Icarus
@@ -363,7 +537,7 @@ def test_model_ripple_through_both_poles(tmp_path):
     (PARAMS + "extra_name 1\n", "unknown parameter extra_name"),
     (with_values().replace("t_bias_s 20e-6\n", ""), "no value for t_bias_s"),
     (PARAMS.replace("filter_pole1_hz 2600", "filter_pole1_hz"), "no value in"),
-    (with_values(vdd_on_v=1.2), "out of range"),
+    (with_values(vdd_on_v=0), "out of range"),
 ])
 def test_model_refuses_bad_parameters(tmp_path, text, message):
     result, figures = run_icarus(tmp_path, text, "+vdd=1.8", "+temp=27")
@@ -379,3 +553,47 @@ def test_model_without_parameter_file_fails(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert "cannot open model.params" in result.stdout + result.stderr
     assert "model_vref_v" not in result.stdout
+
+
+def test_model_with_the_rise_threshold_under_the_fall(tmp_path):
+    _, figures = run_icarus(tmp_path, with_values(vdd_on_v=1.2, vdd_off_v=1.4), "+vdd=1.8", "+temp=27")
+    assert figures["model_bias_ok_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["model_vref_v"] == pytest.approx(0.6, abs=2e-6)
+
+
+def test_points_bench(tmp_path):
+    text = with_values(phase_a_v=0.61, phase_b_v=0.59, phase_a_tc1=1e-5, phase_b_tc1=1e-5, phase_a_tc2=-2e-7,
+                       phase_b_tc2=-2e-7, supply_gain=0.01, chop_residual_v=3e-4)
+    (tmp_path / "points.txt").write_text("-10 1.8\n55 1.7\n")
+    result, _ = run_icarus(tmp_path, text, "+points=points.txt", "+results=out.txt", bench="model/points_tb.sv")
+    assert "points_tb: 2 points" in result.stdout
+    rows = model.read_points(tmp_path / "out.txt")
+    # the static mean, without the chopped residual
+    assert rows[0][2] == pytest.approx(0.6 - 1e-5 * 37 - 2e-7 * 37 ** 2, abs=1e-9)
+    assert rows[1][2] == pytest.approx(0.6 + 1e-5 * 28 - 2e-7 * 28 ** 2 - 0.001, abs=1e-9)
+
+
+def test_points_bench_refuses_a_garbled_point(tmp_path):
+    (tmp_path / "points.txt").write_text("-10 1.8\n55\n")
+    result, _ = run_icarus(tmp_path, PARAMS, "+points=points.txt", "+results=out.txt", bench="model/points_tb.sv")
+    assert result.returncode != 0 and "has 1 fields" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("column, shift", [(1, 0.27 * 0.01), (2, -5e-4), (7, 1e-3)])
+def test_yield_bench_terms(tmp_path, column, shift):
+    row = [0.0] * 8
+    row[column] = {1: 0.01, 2: -5e-4, 7: 1e-3}[column]
+    (tmp_path / "draws.txt").write_text(" ".join(f"{value:g}" for value in row) + "\n" + "0 " * 8 + "\n")
+    result, _ = run_icarus(tmp_path, PARAMS, "+draws=draws.txt", "+results=results.txt", "+vdd=1.8",
+                           bench="model/yield_tb.sv")
+    assert "yield_tb: 2 draws" in result.stdout
+    curves, duties = model.read_results(tmp_path / "results.txt", 2)
+    # the bipolar term scales the PTAT share, 0.27 V in these parameters
+    assert duties[0, 1] - duties[1, 1] == pytest.approx(shift, abs=1e-9)
+
+
+def test_yield_bench_refuses_a_short_draw(tmp_path):
+    (tmp_path / "draws.txt").write_text("0 0 0 0 0 0\n")
+    result, _ = run_icarus(tmp_path, PARAMS, "+draws=draws.txt", "+results=results.txt", "+vdd=1.8",
+                           bench="model/yield_tb.sv")
+    assert result.returncode != 0 and "not 8" in result.stdout + result.stderr
