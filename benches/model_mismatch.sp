@@ -50,11 +50,9 @@ foreach phase a b
   echo "q1_emitter_{$phase}_v = $&q1_emitter"
   echo "q8_emitter_{$phase}_v = $&q8_emitter"
 
-  * amplifier loads
-  let load_1 = @m.xdut.xamp.xml1.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let load_2 = @m.xdut.xamp.xml2.msky130_fd_pr__nfet_01v8_lvt[vth]
-  echo "load_1_vth_{$phase}_v = $&load_1"
-  echo "load_2_vth_{$phase}_v = $&load_2"
+  * the amplifier's input, whose offset chopping flips in one part and leaves in the other
+  let tap_offset = v(xdut.va_t) - v(xdut.vb_t)
+  echo "tap_offset_{$phase}_v = $&tap_offset"
   let level = 0
 end
 let supply = v(vdd)

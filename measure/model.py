@@ -412,23 +412,26 @@ def point_list(args):
 
 MIRROR_LEGS = ("a", "b", "r")
 RESISTOR_UNITS = {"r1a": 10, "r1b": 10, "r0": 1, "r3": 5}
-SAMPLE_FIGURES = ("vref_v", "vref_a_v", "vref_b_v", "split_mv", "bjt_ratio", "load_offset_mv", "mirror_ratio",
-                  "r3_r0_ratio", "r3_r1_ratio", "r1a_r1b_ratio")
+SAMPLE_FIGURES = ("vref_v", "vref_a_v", "vref_b_v", "split_mv", "bjt_ratio", "tap_split_mv", "tap_offset_mv",
+                  "mirror_ratio", "r3_r0_ratio", "r3_r1_ratio", "r1a_r1b_ratio", "r1_tap_offset_mv")
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 
 def mismatch(args):
     """One mismatch sample: its static phases and the devices behind each term, each the mean of
     the two phases. The bipolars give the saturation current of Q8 over Q1's, the amplifier the
-    gate drive that load ML1 gains over ML2, the mirror its output leg against legs A and B, and
-    the core its resistor ratios, R1 being the mean of R1a and R1b."""
+    offset at its input taps that chopping leaves (their mean over the phases) and the one it
+    flips (their difference), the mirror its output leg against legs A and B, and the core its
+    resistor ratios, R1 being the mean of R1a and R1b. The taps sit below the first unit of R1a
+    and of R1b, and a mismatch of the two tap fractions is an offset at the taps that chopping
+    cannot flip, given here as the tap voltage that it makes."""
     folder = data_folder(args)
     refuse_transient_op(folder)
     phases = ("a", "b")
     names = ["vref_a_v", "vref_b_v", "bias_ok_a_v", "bias_ok_b_v", "vdd_v"]
     names += [f"leg_{leg}_{phase}_a" for leg in MIRROR_LEGS for phase in phases]
     names += [f"{name}_{phase}_{unit}" for name, unit in (("q1", "a"), ("q8", "a"), ("q1_emitter", "v"),
-              ("q8_emitter", "v"), ("load_1_vth", "v"), ("load_2_vth", "v")) for phase in phases]
+              ("q8_emitter", "v"), ("tap_offset", "v")) for phase in phases]
     names += [f"{resistor}_{unit:02d}_ohm" for resistor, count in RESISTOR_UNITS.items()
               for unit in range(1, count + 1)]
     log = read_log_values(folder / "run.log", names)
@@ -438,6 +441,8 @@ def mismatch(args):
     resistance = {resistor: sum(log[f"{resistor}_{unit:02d}_ohm"] for unit in range(1, count + 1))
                   for resistor, count in RESISTOR_UNITS.items()}
     r1 = (resistance["r1a"] + resistance["r1b"]) / 2
+    fractions = {resistor: 1 - log[f"{resistor}_01_ohm"] / resistance[resistor] for resistor in ("r1a", "r1b")}
+    top = np.mean([log[f"q1_emitter_{phase}_v"] for phase in phases])
     thermal = BOLTZMANN_OVER_CHARGE * (NOMINAL_TEMP_C + 273.15)
     bjt_ratio = np.mean([log[f"q8_{phase}_a"] / log[f"q1_{phase}_a"]
                          * math.exp((log[f"q1_emitter_{phase}_v"] - log[f"q8_emitter_{phase}_v"]) / thermal)
@@ -448,13 +453,14 @@ def mismatch(args):
         ("vref_b_v", log["vref_b_v"]),
         ("split_mv", (log["vref_a_v"] - log["vref_b_v"]) * 1e3),
         ("bjt_ratio", bjt_ratio),
-        ("load_offset_mv", np.mean([log[f"load_2_vth_{phase}_v"] - log[f"load_1_vth_{phase}_v"]
-                                    for phase in phases]) * 1e3),
+        ("tap_split_mv", (log["tap_offset_a_v"] - log["tap_offset_b_v"]) * 1e3),
+        ("tap_offset_mv", (log["tap_offset_a_v"] + log["tap_offset_b_v"]) / 2 * 1e3),
         ("mirror_ratio", np.mean([2 * log[f"leg_r_{phase}_a"] / (log[f"leg_a_{phase}_a"] + log[f"leg_b_{phase}_a"])
                                   for phase in phases])),
         ("r3_r0_ratio", resistance["r3"] / resistance["r0"]),
         ("r3_r1_ratio", resistance["r3"] / r1),
         ("r1a_r1b_ratio", resistance["r1a"] / resistance["r1b"]),
+        ("r1_tap_offset_mv", top * (fractions["r1b"] - fractions["r1a"]) * 1e3),
     ]
 
 
@@ -472,68 +478,49 @@ def read_samples(folder):
     return [(name, read_log_values(run / "post.log", SAMPLE_FIGURES)) for name, run in sample_runs(folder, "model_mismatch")]
 
 
-def read_nominal(folder):
-    """Static mean of a run of model_mismatch without mismatch."""
-    path = Path(folder) / "spec" / "model_mismatch" / "tt" / "post.log"
-    return read_log_values(path, ("vref_v",))["vref_v"]
-
-
-# the planted amplifier load offset, in series with ML1's gate
-LOAD_PLANT_V = 5e-3
-
-
-def plant_copy(cells, out):
-    """Copies of the cells with LOAD_PLANT_V in series with ML1's gate in bgr_amp."""
-    cells, out = Path(cells), Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    for path in cells.glob("*.spice"):
-        (out / path.name).write_text(path.read_text())
-    amp = (cells / "bgr_amp.spice").read_text()
-    planted, count = re.subn(r"^XML1 m1 nl ", "XML1 m1 nl_plant ", amp, flags=re.MULTILINE | re.IGNORECASE)
-    if count != 1:
-        raise MeasureError(f"{cells / 'bgr_amp.spice'}: {count} lines 'XML1 m1 nl', not one")
-    planted, count = re.subn(r"^\.ends bgr_amp", f"Vplant nl_plant nl {LOAD_PLANT_V:g}\n.ends bgr_amp", planted,
-                             flags=re.MULTILINE)
-    if count != 1:
-        raise MeasureError(f"{cells / 'bgr_amp.spice'}: no '.ends bgr_amp'")
-    (out / "bgr_amp.spice").write_text("* written by measure.model plant: a deliberate offset for a design run\n"
-                                       + planted)
-
-
-def plant(args):
-    plant_copy(args.cells, args.out)
-    return []
-
-
 MISMATCH_TERMS = ("offset_split_v", "bjt_error", "amp_load_v", "mirror_error", "r3_r0_error", "r3_r1_error",
-                  "r1a_r1b_error", "other_offset_v")
+                  "r1a_r1b_error", "r1_tap_v", "other_offset_v")
 NAMED_TERMS = MISMATCH_TERMS[:-1]
 TERM_LABELS = {
     "offset_split_v": ("amplifier offset, as the phase split", 1e3, "mV"),
     "bjt_error": ("Q8 over Q1, as a share of the PTAT drop", 100, "%"),
-    "amp_load_v": ("amplifier loads, at Vref", 1e3, "mV"),
+    "amp_load_v": ("amplifier offset left by chopping, at Vref", 1e3, "mV"),
     "mirror_error": ("output leg over legs A and B", 100, "%"),
     "r3_r0_error": ("R3/R0", 100, "%"),
     "r3_r1_error": ("R3/R1", 100, "%"),
     "r1a_r1b_error": ("(R1a - R1b)/R1", 100, "%"),
+    "r1_tap_v": ("R1a's tap fraction against R1b's, at Vref", 1e3, "mV"),
 }
 
 
-def sample_errors(samples, load_gain):
+def tap_gain(samples):
+    """Vref's shift per volt of offset at the amplifier's taps, the slope of the samples' static
+    phase split against the split of their tap offsets."""
+    split = np.array([figures["split_mv"] for _, figures in samples])
+    taps = np.array([figures["tap_split_mv"] for _, figures in samples])
+    if np.ptp(taps) <= 0:
+        raise MeasureError("the samples' tap offsets do not differ, so they give no gain")
+    return float(np.polyfit(taps, split, 1)[0])
+
+
+def sample_errors(samples):
     """Each sample's mismatch in the model's terms, ratios against the samples' mean ratios. The
-    bipolar ratio r moves the PTAT drop VT ln r by ln(r / mean) over ln(mean)."""
+    bipolar ratio r moves the PTAT drop VT ln r by ln(r / mean) over ln(mean). The amplifier's
+    offset that chopping leaves and the taps' own mismatch both reach Vref through tap_gain."""
     column = {name: np.array([figures[name] for _, figures in samples]) for name in SAMPLE_FIGURES}
     bjt_mean = column["bjt_ratio"].mean()
     r1a_r1b = column["r1a_r1b_ratio"] / column["r1a_r1b_ratio"].mean()
+    gain = tap_gain(samples)
     errors = {
         "offset_split_v": column["split_mv"] * 1e-3,
         "bjt_error": np.log(column["bjt_ratio"] / bjt_mean) / math.log(bjt_mean),
-        "amp_load_v": load_gain * column["load_offset_mv"] * 1e-3,
+        "amp_load_v": gain * (column["tap_offset_mv"] - column["tap_offset_mv"].mean()) * 1e-3,
         "mirror_error": column["mirror_ratio"] / column["mirror_ratio"].mean() - 1,
         "r3_r0_error": column["r3_r0_ratio"] / column["r3_r0_ratio"].mean() - 1,
         "r3_r1_error": column["r3_r1_ratio"] / column["r3_r1_ratio"].mean() - 1,
         # (R1a - R1b) / R1 from R1a / R1b
         "r1a_r1b_error": 2 * (r1a_r1b - 1) / (r1a_r1b + 1),
+        "r1_tap_v": gain * (column["r1_tap_offset_mv"] - column["r1_tap_offset_mv"].mean()) * 1e-3,
     }
     return errors, column["vref_v"]
 
@@ -629,9 +616,8 @@ def yield_record(args):
     samples = read_samples(args.mismatch)
     if len(samples) < MIN_SAMPLES:
         raise MeasureError(f"{args.mismatch}: {len(samples)} mismatch samples, fewer than {MIN_SAMPLES}")
-    clean, planted = read_nominal(args.clean), read_nominal(args.planted)
-    load_gain = (planted - clean) / LOAD_PLANT_V
-    errors, measured = sample_errors(samples, load_gain)
+    gain = tap_gain(samples)
+    errors, measured = sample_errors(samples)
     errors["other_offset_v"] = np.zeros(len(samples))
     work = Path(args.work)
 
@@ -662,7 +648,7 @@ def yield_record(args):
     drawn_sigma = float(np.std(vref[:, 1], ddof=1))
     low, high = sigma_interval(sample_sigma, len(samples))
     record = dict(params_path=params_path, values=values, samples=samples, errors=errors, measured=measured,
-                  model_static=model_static, rest=rest, nominal=nominal, load_gain=load_gain, clean=clean,
+                  model_static=model_static, rest=rest, nominal=nominal, gain=gain,
                   covariance=covariance, vref=vref, drift=drift, drift_own=drift_own,
                   drift_transistors=drift_transistors, sample_sigma=sample_sigma, drawn_sigma=drawn_sigma,
                   interval=(low, high))
@@ -718,11 +704,13 @@ def write_yield(args, record):
         "Each sample gives both static phases and, averaged over the two, the devices behind each",
         "term. The bipolar term is the saturation current of Q8 over Q1's, from their emitter",
         "currents and voltages, as the share ln(r / mean) / ln(mean) by which it moves the PTAT drop.",
-        "The amplifier load term is the threshold of ML2 less that of ML1 times the static mean's",
-        f"shift per volt of a {LOAD_PLANT_V * 1e3:g} mV plant in series with ML1's gate, {record['load_gain']:.4f} V/V from",
-        "two runs of the same deck without mismatch (the planted copy of bgr_amp is written by",
-        "measure.model plant). The mirror term is the output leg's current over the mean of legs A",
-        "and B, and the resistor terms are the core's ratios, R1 being the mean of R1a and R1b. Ratios",
+        "The amplifier term is the offset that chopping does not flip, from its loads and the stage",
+        "behind its output chopper. It is read at the taps (va_t less vb_t) as the mean of the two phases, and",
+        f"reaches Vref by {record['gain']:.3f} V/V, the slope of the samples' static phase split against the",
+        "split of their tap offsets. The mirror term is the output leg's current over the mean of legs A",
+        "and B, and the resistor terms are the core's ratios, R1 being the mean of R1a and R1b. The last",
+        "is the tap fraction of R1a (the share of it below its tap) against R1b's, which the loop takes",
+        "as an offset at the taps that chopping cannot flip, so it reaches Vref by the same gain. Ratios",
         "are taken against the samples' mean.",
         "",
     ]
@@ -764,8 +752,12 @@ def write_yield(args, record):
         "",
         "Drift against the transistors",
         "",
-        "The drift bench on the same 30 samples, every cell from its schematic, gives the transistors'",
-        "drift. The model's drift on each sample's own terms and over the draws is set beside it.",
+        "The drift bench on the same samples, every cell from its schematic, gives the transistors'",
+        "drift, from",
+        "",
+        f"    {args.run_command or args.drift}",
+        "",
+        "The model's drift on each sample's own terms and over the draws is set beside it.",
         "",
         "drift ppm/C                      mean    sigma   highest",
         f"transistors, 30 samples       {drift_transistors.mean():7.2f}  {np.std(drift_transistors, ddof=1):7.2f}  "
@@ -810,10 +802,10 @@ def widest_samples(samples, count=WIDEST_COUNT):
     return sorted(samples, key=lambda sample: -abs(sample[1]["split_mv"]))[:count]
 
 
-def set_deck_line(text, pattern, line):
+def set_deck_lines(text, pattern, line, expected=1):
     changed, count = re.subn(pattern, line, text, flags=re.MULTILINE)
-    if count != 1:
-        raise MeasureError(f"the tran deck has {count} lines matching '{pattern}', not one")
+    if count != expected:
+        raise MeasureError(f"the tran deck has {count} lines matching '{pattern}', not {expected}")
     return changed
 
 
@@ -825,15 +817,16 @@ def tran_post_command():
 
 
 def run_tran_sample(nominal, folder, sample, duty):
-    """signoff's nominal tran deck with a mismatch sample's seed and a clock duty, run in folder."""
+    """signoff's nominal tran deck with a mismatch sample's seed and a clock duty, run in folder.
+    signoff writes the mismatch switch twice in a deck, in its header and at its end."""
     import shutil
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(nominal / "spec" / "tran" / "tt", folder)
     shutil.copy(nominal / "spice" / ".spiceinit", folder / ".spiceinit")
     deck = (folder / "run.sp").read_text()
-    deck = set_deck_line(deck, r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1")
-    deck = set_deck_line(deck, r"^\.option seed=.*$", f".option seed={sample}")
-    deck = set_deck_line(deck, r"^\.param duty=0\.5$", f".param duty={duty:g}")
+    deck = set_deck_lines(deck, r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", expected=2)
+    deck = set_deck_lines(deck, r"^\.option seed=.*$", f".option seed={sample}")
+    deck = set_deck_lines(deck, r"^\.param duty=0\.5$", f".param duty={duty:g}")
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         if subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
@@ -898,12 +891,15 @@ def write_duty(args, rows):
         "",
         f"The chopped Vref of the {WIDEST_COUNT} samples with the widest static phase split among the mismatch",
         "samples of model_yield.txt, at 45, 50 and 55 % clock duty, from the model and from the",
-        "transistors. The transistors run signoff's tran deck at tt on the schematic with the sample's",
-        "seed and the clock's duty parameter. The model runs in Icarus with chop_seq, the typical",
-        "corner's parameters and the sample's two static phases at 27 C copied from that tran run's",
-        "operating points, so what it predicts is the chopped mean that the duty and the chopped",
-        "residual make of them. The split column is the mismatch run's, and the split check is the",
-        "tran run's split less it, which is zero where both decks drew the same devices.",
+        "transistors. The transistors run the tran deck of",
+        "",
+        f"    {args.run_command or args.tran}",
+        "",
+        "with the sample's seed and the clock's duty parameter. The model runs in Icarus with",
+        "chop_seq, the typical corner's parameters and the sample's two static phases at 27 C, copied",
+        "from that tran run's operating points, so what it predicts is the chopped mean that the duty",
+        "and the chopped residual make of them. The split column is the mismatch run's, and the split",
+        "check is the tran run's split less it, which is zero where both decks drew the same devices.",
         "",
         "sample  split mV  split check mV  duty  transistors V  model V    model mV  constant mV",
     ]
@@ -981,7 +977,7 @@ def data_folder(args):
     return run_folder(args.dir)
 
 
-KINDS = {"points": point_list, "params": params, "compare": compare, "mismatch": mismatch, "plant": plant,
+KINDS = {"points": point_list, "params": params, "compare": compare, "mismatch": mismatch,
          "yield": yield_record, "duty": duty_record, "corners": corners}
 
 
@@ -994,23 +990,20 @@ def main(argv=None):
     parser.add_argument("--corner", help="the corner's name (params; default: SIGNOFF_CORNER)")
     parser.add_argument("--params", help="the typical corner's model parameters (yield, duty)")
     parser.add_argument("--mismatch", help="signoff sim folder of model_mismatch on samples (yield, duty)")
-    parser.add_argument("--clean", help="signoff sim folder of model_mismatch without mismatch (yield)")
-    parser.add_argument("--planted", help="the same with the planted load offset (yield)")
     parser.add_argument("--drift", help="signoff sim folder of drift on the same samples (yield)")
     parser.add_argument("--tran", help="signoff sim folder of tran at tt without mismatch, on the schematic (duty)")
-    parser.add_argument("--cells", default="cells", help="cells to copy with the planted offset (plant)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (duty)")
     parser.add_argument("--draws", type=int, default=10000, help="draws (yield)")
     parser.add_argument("--seed", type=int, default=1, help="seed of the draws (yield)")
     parser.add_argument("--work", default="build/model/yield", help="folder for the runs (yield, duty)")
-    parser.add_argument("--out", help="the record (yield, duty, corners), the deck's point list (points) or "
-                        "the planted cells' folder (plant)")
+    parser.add_argument("--out", help="the record (yield, duty, corners) or the deck's point list (points)")
     parser.add_argument("--command", help="the command that made the record, to write in it")
     parser.add_argument("--mismatch-command", help="the command of the mismatch run, to write in it (yield)")
+    parser.add_argument("--run-command", help="the command of the drift run (yield) or the tran run (duty)")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot", help="corners of the model bench (corners)")
     args = parser.parse_args(argv)
-    needs = {"params": ("temp", "vdd"), "points": ("temp", "vdd", "out"), "corners": ("out",), "plant": ("out",),
-             "yield": ("params", "mismatch", "clean", "planted", "drift", "out"),
+    needs = {"params": ("temp", "vdd"), "points": ("temp", "vdd", "out"), "corners": ("out",),
+             "yield": ("params", "mismatch", "drift", "out"),
              "duty": ("params", "mismatch", "tran", "out")}
     missing = [name for name in needs.get(args.kind, ()) if getattr(args, name) is None]
     if missing:

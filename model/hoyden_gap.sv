@@ -1,9 +1,9 @@
 // Real-number model of the hoyden-gap reference, for Icarus. Each static chop phase is a
-// quadratic in temperature through the core's static points at -40, 27 and 85 C, split into
-// the PTAT share and the rest so that mismatch can scale each, plus a linear supply term.
-// While chopping, vr is a square wave between the two phases that follows chop from chop_seq,
-// with the chopped residual on top, and the filter's two poles turn it into vref. vref stays
-// at 0 V until bias_ok, which follows vdd with the start-up's two thresholds and its delay.
+// quadratic in temperature through the core's points at -40, 27 and 85 C, split into a PTAT
+// share and the rest so that mismatch can scale each, plus a linear supply term. While
+// chopping, vr follows chop from chop_seq between the two phases with the chopped residual on
+// top, and the filter's two poles turn it into vref. vref stays at 0 V until bias_ok, which
+// follows vdd with the start-up's two thresholds and its delay.
 `timescale 1ns / 1ps
 
 module hoyden_gap #(
@@ -105,7 +105,8 @@ module hoyden_gap #(
   // mismatch, set by a testbench for the yield record
   real offset_split_v = 0.0;  // phase A minus phase B, added to the fitted split
   real bjt_error      = 0.0;  // Q8 against Q1, as a share of the PTAT drop
-  real amp_load_v     = 0.0;  // the amplifier loads' offset, as it moves both phases
+  real amp_load_v     = 0.0;  // the amplifier's offset that chopping leaves, at vr
+  real r1_tap_v       = 0.0;  // the R1 taps' mismatch, at vr
   real mirror_error   = 0.0;  // output leg against the mean of legs A and B
   real r3_r0_error    = 0.0;
   real r3_r1_error    = 0.0;  // R1 is the mean of R1a and R1b
@@ -131,7 +132,7 @@ module hoyden_gap #(
     real split = phase_b ? -offset_split_v / 2.0 : offset_split_v / 2.0;
     return (1.0 + mirror_error) * ((1.0 + r3_r0_error) * (1.0 + bjt_error) * ptat
              + (1.0 + r3_r1_error) * (1.0 + (1.0 / $ln(8.0) + 0.5) * r1a_r1b_error) * ctat)
-           + supply_gain * (supply - vdd_ref_v) + amp_load_v + other_offset_v + split;
+           + supply_gain * (supply - vdd_ref_v) + amp_load_v + r1_tap_v + other_offset_v + split;
   endfunction
 
   // mean of vr over a chop period whose phase A lasts duty of it

@@ -15,7 +15,7 @@ module yield_tb;
   initial begin
     string draws_path, results_path;
     int    draws, results, fields, count, index;
-    real   supply, split, bjt, load, mirror, r3_r0, r3_r1, r1a_r1b, other;
+    real   supply, split, bjt, load, mirror, r3_r0, r3_r1, r1a_r1b, tap, other;
 
     if (!$value$plusargs("draws=%s", draws_path) || !$value$plusargs("results=%s", results_path)
         || !$value$plusargs("vdd=%f", supply))
@@ -28,10 +28,10 @@ module yield_tb;
 
     count = 0;
     while (!$feof(draws)) begin
-      fields = $fscanf(draws, "%f %f %f %f %f %f %f %f\n", split, bjt, load, mirror, r3_r0, r3_r1, r1a_r1b,
-                       other);
+      fields = $fscanf(draws, "%f %f %f %f %f %f %f %f %f\n", split, bjt, load, mirror, r3_r0, r3_r1, r1a_r1b,
+                       tap, other);
       if (fields <= 0 && $feof(draws)) break;
-      if (fields != 8) $fatal(1, "yield_tb: %s: draw %0d has %0d fields, not 8", draws_path, count + 1, fields);
+      if (fields != 9) $fatal(1, "yield_tb: %s: draw %0d has %0d fields, not 9", draws_path, count + 1, fields);
       dut.offset_split_v = split;
       dut.bjt_error      = bjt;
       dut.amp_load_v     = load;
@@ -39,6 +39,7 @@ module yield_tb;
       dut.r3_r0_error    = r3_r0;
       dut.r3_r1_error    = r3_r1;
       dut.r1a_r1b_error  = r1a_r1b;
+      dut.r1_tap_v       = tap;
       dut.other_offset_v = other;
 
       for (index = 0; index < TEMPS; index++)

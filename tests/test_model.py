@@ -346,10 +346,12 @@ def mismatch_log(folder, bias_b=1.8, is_ratio=8.0):
         drop = THERMAL_V * math.log(is_ratio * 1.38e-6 / q8)
         lines += [f"q1_{phase}_a = 1.38e-06", f"q8_{phase}_a = {q8}", f"q1_emitter_{phase}_v = 0.688",
                   f"q8_emitter_{phase}_v = {0.688 - drop:.12f}"]
-        lines += [f"load_1_vth_{phase}_v = 0.4567", f"load_2_vth_{phase}_v = {0.4587 if phase == 'a' else 0.4577}"]
+        lines += [f"tap_offset_{phase}_v = {0.0021 if phase == 'a' else -0.0015}"]
     for resistor, count in model.RESISTOR_UNITS.items():
         ohms = {"r1a": 40200, "r1b": 39800, "r0": 40000, "r3": 39000}[resistor]
-        lines += [f"{resistor}_{unit:02d}_ohm = {ohms}" for unit in range(1, count + 1)]
+        lines += [f"{resistor}_{unit:02d}_ohm = {ohms}" for unit in range(2, count + 1)]
+        # the unit above R1a's tap 1 % high
+        lines.append(f"{resistor}_01_ohm = {ohms * 1.01 if resistor == 'r1a' else ohms}")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -360,12 +362,16 @@ def test_mismatch_sample(tmp_path):
     assert figures["vref_v"] == pytest.approx(0.6)
     assert figures["split_mv"] == pytest.approx(40.0)
     assert figures["bjt_ratio"] == pytest.approx(8.1, rel=1e-5)
-    # ML2's threshold over ML1's, 2 mV in phase A and 1 mV in B
-    assert figures["load_offset_mv"] == pytest.approx(1.5, rel=1e-5)
+    # 2.1 mV at the taps in phase A and -1.5 mV in B
+    assert figures["tap_split_mv"] == pytest.approx(3.6, rel=1e-5)
+    assert figures["tap_offset_mv"] == pytest.approx(0.3, rel=1e-5)
     assert figures["mirror_ratio"] == pytest.approx(3.13 / 3.1, rel=1e-5)
     assert figures["r3_r0_ratio"] == pytest.approx(5 * 39000 / 40000, rel=1e-5)
-    assert figures["r3_r1_ratio"] == pytest.approx(5 * 39000 / (10 * 40000), rel=1e-5)
-    assert figures["r1a_r1b_ratio"] == pytest.approx(40200 / 39800, rel=1e-5)
+    r1a = 40200 * 10.01
+    assert figures["r3_r1_ratio"] == pytest.approx(5 * 39000 / ((r1a + 398000) / 2), rel=1e-5)
+    assert figures["r1a_r1b_ratio"] == pytest.approx(r1a / 398000, rel=1e-5)
+    # R1a's tap fraction drops from 0.9 to 1 - 1.01 / 10.01, so the tap sees 0.688 V times the loss
+    assert figures["r1_tap_offset_mv"] == pytest.approx(688 * (0.9 - (1 - 1.01 / 10.01)), rel=1e-4)
 
 
 def test_mismatch_sample_with_bias_low_fails(tmp_path):
@@ -382,22 +388,24 @@ def test_mismatch_sample_without_bipolars_fails(tmp_path):
     assert code != 0 and figures == {} and "no value for q8_b_a" in stderr
 
 
-def sample(split=0.0, bjt=8.0, load=0.0, mirror=1.0, ratio=1.0):
+def sample(split=0.0, bjt=8.0, tap=0.0, mirror=1.0, ratio=1.0, gain=6.5, r1_tap=0.0):
     return {"vref_v": 0.6, "vref_a_v": 0.6 + split / 2e3, "vref_b_v": 0.6 - split / 2e3, "split_mv": split,
-            "bjt_ratio": bjt, "load_offset_mv": load, "mirror_ratio": mirror, "r3_r0_ratio": 4.87,
-            "r3_r1_ratio": 0.487, "r1a_r1b_ratio": ratio}
+            "bjt_ratio": bjt, "tap_split_mv": split / gain, "tap_offset_mv": tap, "mirror_ratio": mirror,
+            "r3_r0_ratio": 4.87, "r3_r1_ratio": 0.487, "r1a_r1b_ratio": ratio, "r1_tap_offset_mv": r1_tap}
 
 
 def test_sample_errors_against_the_mean():
-    samples = [("1", sample(10.0, 8 * math.exp(0.02), 1.0, 1.001, 1.002)),
-               ("2", sample(-30.0, 8 * math.exp(-0.02), -3.0, 0.999, 0.998))]
-    errors, measured = model.sample_errors(samples, load_gain=-0.3)
+    samples = [("1", sample(10.0, 8 * math.exp(0.02), 1.0, 1.001, 1.002, r1_tap=0.2)),
+               ("2", sample(-30.0, 8 * math.exp(-0.02), -3.0, 0.999, 0.998, r1_tap=-0.1))]
+    errors, measured = model.sample_errors(samples)
     assert errors["offset_split_v"] == pytest.approx([0.010, -0.030])
     mean = 8 * math.cosh(0.02)
     assert errors["bjt_error"] == pytest.approx([math.log(8 * math.exp(0.02) / mean) / math.log(mean),
                                                  math.log(8 * math.exp(-0.02) / mean) / math.log(mean)])
     assert errors["bjt_error"][0] == pytest.approx(0.02 / math.log(8), rel=0.02)
-    assert errors["amp_load_v"] == pytest.approx([-3e-4, 9e-4])
+    # taps 1 and -3 mV about their mean of -1 mV, times the gain of 6.5 from the splits
+    assert errors["amp_load_v"] == pytest.approx([0.013, -0.013])
+    assert errors["r1_tap_v"] == pytest.approx([6.5 * 0.15e-3, -6.5 * 0.15e-3])
     assert errors["mirror_error"] == pytest.approx([0.001, -0.001])
     assert errors["r3_r0_error"] == pytest.approx([0.0, 0.0])
     # (R1a - R1b) / R1 = 2 (k - 1) / (k + 1) for R1a / R1b = k
@@ -431,29 +439,24 @@ def test_sigma_interval():
         model.sigma_interval(1.0, 2)
 
 
-def test_plant_copy(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "bgr_amp.spice").write_text(".subckt bgr_amp a\nXML1 m1 nl vss vss nfet\n.ends bgr_amp\n")
-    (tmp_path / "cells" / "bgr_core.spice").write_text("* core\n")
-    model.plant_copy(tmp_path / "cells", tmp_path / "plant")
-    text = (tmp_path / "plant" / "bgr_amp.spice").read_text()
-    assert "deliberate" in text.splitlines()[0]
-    assert "XML1 m1 nl_plant vss vss nfet" in text and "Vplant nl_plant nl 0.005\n.ends bgr_amp" in text
-    assert (tmp_path / "plant" / "bgr_core.spice").read_text() == "* core\n"
+@pytest.mark.parametrize("gain", [6.5, -4.0])
+def test_tap_gain_in_both_signs(gain):
+    samples = [(str(index), sample(split, gain=gain)) for index, split in enumerate((60.0, -20.0, 5.0))]
+    assert model.tap_gain(samples) == pytest.approx(gain)
 
 
-def test_plant_without_the_load_fails(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "bgr_amp.spice").write_text(".subckt bgr_amp a\nXML2 m2 nl vss vss nfet\n.ends bgr_amp\n")
-    with pytest.raises(MeasureError, match="0 lines"):
-        model.plant_copy(tmp_path / "cells", tmp_path / "plant")
+def test_tap_gain_without_spread_fails():
+    with pytest.raises(MeasureError, match="do not differ"):
+        model.tap_gain([("1", sample(10.0)), ("2", sample(10.0))])
 
 
-def test_deck_line_must_match_once():
-    assert model.set_deck_line("a\n.param duty=0.5\n", r"^\.param duty=0\.5$", ".param duty=0.45") == \
+def test_deck_lines_must_match_as_often_as_expected():
+    assert model.set_deck_lines("a\n.param duty=0.5\n", r"^\.param duty=0\.5$", ".param duty=0.45") == \
         "a\n.param duty=0.45\n"
     with pytest.raises(MeasureError, match="0 lines"):
-        model.set_deck_line("a\n", r"^\.param duty=0\.5$", ".param duty=0.45")
+        model.set_deck_lines("a\n", r"^\.param duty=0\.5$", ".param duty=0.45")
+    with pytest.raises(MeasureError, match="2 lines .* not 1"):
+        model.set_deck_lines(".param s=0\nx\n.param s=0\n", r"^\.param s=0$", ".param s=1")
 
 
 def write_drift_sample(folder, name, drift, offset):
@@ -579,11 +582,11 @@ def test_points_bench_refuses_a_garbled_point(tmp_path):
     assert result.returncode != 0 and "has 1 fields" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("column, shift", [(1, 0.27 * 0.01), (2, -5e-4), (7, 1e-3)])
+@pytest.mark.parametrize("column, shift", [(1, 0.27 * 0.01), (2, -5e-4), (7, 3e-4), (8, 1e-3)])
 def test_yield_bench_terms(tmp_path, column, shift):
-    row = [0.0] * 8
-    row[column] = {1: 0.01, 2: -5e-4, 7: 1e-3}[column]
-    (tmp_path / "draws.txt").write_text(" ".join(f"{value:g}" for value in row) + "\n" + "0 " * 8 + "\n")
+    row = [0.0] * 9
+    row[column] = {1: 0.01, 2: -5e-4, 7: 3e-4, 8: 1e-3}[column]
+    (tmp_path / "draws.txt").write_text(" ".join(f"{value:g}" for value in row) + "\n" + "0 " * 9 + "\n")
     result, _ = run_icarus(tmp_path, PARAMS, "+draws=draws.txt", "+results=results.txt", "+vdd=1.8",
                            bench="model/yield_tb.sv")
     assert "yield_tb: 2 draws" in result.stdout
@@ -593,7 +596,7 @@ def test_yield_bench_terms(tmp_path, column, shift):
 
 
 def test_yield_bench_refuses_a_short_draw(tmp_path):
-    (tmp_path / "draws.txt").write_text("0 0 0 0 0 0\n")
+    (tmp_path / "draws.txt").write_text("0 0 0 0 0 0 0 0\n")
     result, _ = run_icarus(tmp_path, PARAMS, "+draws=draws.txt", "+results=results.txt", "+vdd=1.8",
                            bench="model/yield_tb.sv")
-    assert result.returncode != 0 and "not 8" in result.stdout + result.stderr
+    assert result.returncode != 0 and "not 9" in result.stdout + result.stderr
