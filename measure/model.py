@@ -836,8 +836,22 @@ def run_tran_sample(nominal, folder, sample, duty):
                               env={**os.environ, "SIGNOFF_DIR": str(folder)})
     if post.returncode:
         raise MeasureError(f"{folder}: the tran post failed, see post.log")
-    figures = read_log_values(folder / "post.log", ("vref_v",))
+    return read_tran_figures(folder)
+
+
+def read_tran_figures(folder):
+    """vr's chopped mean and the static phases of a tran run, and vref where the post gives it."""
+    folder = Path(folder)
+    figures = read_log_values(folder / "post.log", ("vr_mean_v",))
     figures.update(read_log_values(folder / "run.log", ("vref_static_a_v", "vref_static_b_v")))
+
+    # On the widest splits vref has not settled through the filter's slow pole within the
+    # window, and the post gives no vref_v there. vr's mean is the chopped Vref all the same,
+    # because the filter carries no DC current.
+    try:
+        figures.update(read_log_values(folder / "post.log", ("vref_v",)))
+    except MeasureError:
+        figures["vref_v"] = math.nan
     return figures
 
 
@@ -878,8 +892,8 @@ def duty_record(args):
                                     tran["vref_static_b_v"], duty)
         rows.append((name, figures, duty, tran, model_vref))
     write_duty(args, rows)
-    model_errors = [abs(model - tran["vref_v"]) for _, _, _, tran, model in rows]
-    constant_errors = [abs(VREF_TARGET_V - tran["vref_v"]) for _, _, _, tran, _ in rows]
+    model_errors = [abs(model - tran["vr_mean_v"]) for _, _, _, tran, model in rows]
+    constant_errors = [abs(VREF_TARGET_V - tran["vr_mean_v"]) for _, _, _, tran, _ in rows]
     return [("duty_error_mv", max(model_errors) * 1e3), ("duty_constant_error_mv", max(constant_errors) * 1e3)]
 
 
@@ -900,16 +914,20 @@ def write_duty(args, rows):
         "from that tran run's operating points, so what it predicts is the chopped mean that the duty",
         "and the chopped residual make of them. The split column is the mismatch run's, and the split",
         "check is the tran run's split less it, which is zero where both decks drew the same devices.",
+        "The transistors' chopped Vref is vr's mean over the tran window, which vref equals once",
+        "settled, because the filter carries no DC current. On the widest splits vref has not settled",
+        "within the window and the tran post gives no vref there (a dash below).",
         "",
-        "sample  split mV  split check mV  duty  transistors V  model V    model mV  constant mV",
+        "sample  split mV  split check mV  duty  vr mean V  vref V    model V    model mV  constant mV",
     ]
     for name, figures, duty, tran, model_vref in rows:
         split = (tran["vref_static_a_v"] - tran["vref_static_b_v"]) * 1e3
+        vref = "-" if math.isnan(tran["vref_v"]) else f"{tran['vref_v']:.6f}"
         lines.append(f"{name:<7s} {figures['split_mv']:8.2f}  {split - figures['split_mv']:13.4f}  {duty:.2f}  "
-                     f"{tran['vref_v']:.6f}       {model_vref:.6f}  {(model_vref - tran['vref_v']) * 1e3:8.4f}  "
-                     f"{(VREF_TARGET_V - tran['vref_v']) * 1e3:10.4f}")
-    model_worst = max(abs(model - tran["vref_v"]) for *_, tran, model in rows)
-    constant_worst = max(abs(VREF_TARGET_V - tran["vref_v"]) for *_, tran, _ in rows)
+                     f"{tran['vr_mean_v']:.6f}   {vref:<8s}  {model_vref:.6f}  "
+                     f"{(model_vref - tran['vr_mean_v']) * 1e3:8.4f}  {(VREF_TARGET_V - tran['vr_mean_v']) * 1e3:10.4f}")
+    model_worst = max(abs(model - tran["vr_mean_v"]) for *_, tran, model in rows)
+    constant_worst = max(abs(VREF_TARGET_V - tran["vr_mean_v"]) for *_, tran, _ in rows)
     lines += [
         "",
         f"The model's worst error is {model_worst * 1e3:.3f} mV and a constant 0.600 V's {constant_worst * 1e3:.3f} mV.",

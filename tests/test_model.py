@@ -459,6 +459,23 @@ def test_deck_lines_must_match_as_often_as_expected():
         model.set_deck_lines(".param s=0\nx\n.param s=0\n", r"^\.param s=0$", ".param s=1")
 
 
+@pytest.mark.parametrize("post, vref", [("vr_mean_v = 0.6061\nvref_v = 0.6060\n", 0.6060),
+                                        ("note: not settled\nvr_mean_v = 0.6061\n", None)])
+def test_tran_figures(tmp_path, post, vref):
+    (tmp_path / "post.log").write_text(post)
+    (tmp_path / "run.log").write_text("vref_static_a_v = 0.66\nvref_static_b_v = 0.54\n")
+    figures = model.read_tran_figures(tmp_path)
+    assert figures["vr_mean_v"] == 0.6061 and figures["vref_static_b_v"] == 0.54
+    assert figures["vref_v"] == vref if vref else math.isnan(figures["vref_v"])
+
+
+def test_tran_figures_without_vr_fail(tmp_path):
+    (tmp_path / "post.log").write_text("vref_v = 0.6060\n")
+    (tmp_path / "run.log").write_text("vref_static_a_v = 0.66\nvref_static_b_v = 0.54\n")
+    with pytest.raises(MeasureError, match="no value for vr_mean_v"):
+        model.read_tran_figures(tmp_path)
+
+
 def write_drift_sample(folder, name, drift, offset):
     run = folder / "spec" / "drift" / f"tt_sample_{name}"
     run.mkdir(parents=True)
