@@ -126,13 +126,16 @@ module hoyden_gap #(
 
   // The R1 imbalance pushes its current into Q1 against Q8, so it moves the PTAT current by
   // 1/ln 8 of the CTAT share and the R1b current by a half.
+  // The taps' mismatch is a share of the voltage across R1, which follows Vbe, so it scales
+  // with the CTAT share.
   function automatic real static_phase(input bit phase_b, input real celsius, input real supply);
-    real ptat  = ptat_v * kelvin(celsius) / kelvin(temp_ref_c);
-    real ctat  = fitted_phase(phase_b, celsius) - ptat;
-    real split = phase_b ? -offset_split_v / 2.0 : offset_split_v / 2.0;
+    real ptat      = ptat_v * kelvin(celsius) / kelvin(temp_ref_c);
+    real ctat      = fitted_phase(phase_b, celsius) - ptat;
+    real ctat_ref  = fitted_phase(phase_b, temp_ref_c) - ptat_v;
+    real split     = phase_b ? -offset_split_v / 2.0 : offset_split_v / 2.0;
     return (1.0 + mirror_error) * ((1.0 + r3_r0_error) * (1.0 + bjt_error) * ptat
              + (1.0 + r3_r1_error) * (1.0 + (1.0 / $ln(8.0) + 0.5) * r1a_r1b_error) * ctat)
-           + supply_gain * (supply - vdd_ref_v) + amp_load_v + r1_tap_v + other_offset_v + split;
+           + supply_gain * (supply - vdd_ref_v) + amp_load_v + r1_tap_v * ctat / ctat_ref + other_offset_v + split;
   endfunction
 
   // mean of vr over a chop period whose phase A lasts duty of it

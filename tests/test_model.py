@@ -612,6 +612,17 @@ def test_yield_bench_terms(tmp_path, column, shift):
     assert duties[0, 1] - duties[1, 1] == pytest.approx(shift, abs=1e-9)
 
 
+def test_tap_term_follows_the_ctat_share(tmp_path):
+    row = [0.0] * 9
+    row[7] = 1e-3
+    (tmp_path / "draws.txt").write_text(" ".join(f"{value:g}" for value in row) + "\n" + "0 " * 9 + "\n")
+    run_icarus(tmp_path, PARAMS, "+draws=draws.txt", "+results=results.txt", "+vdd=1.8", bench="model/yield_tb.sv")
+    curves, _ = model.read_results(tmp_path / "results.txt", 2)
+    # CTAT share 0.6 - 0.27 T / 300.15 K, so 0.330 V at 27 C, 0.390 V at -40 C and 0.287 V at 85 C
+    ctat = 0.6 - 0.27 * (model.DRIFT_TEMPS_C + 273.15) / 300.15
+    assert curves[0] - curves[1] == pytest.approx(1e-3 * ctat / 0.33, abs=1e-9)
+
+
 def test_yield_bench_refuses_a_short_draw(tmp_path):
     (tmp_path / "draws.txt").write_text("0 0 0 0 0 0 0 0\n")
     result, _ = run_icarus(tmp_path, PARAMS, "+draws=draws.txt", "+results=results.txt", "+vdd=1.8",
