@@ -694,8 +694,9 @@ def write_yield(args, record):
         "corner's parameters (listed at the end). The named mismatch terms are drawn together, normal",
         f"with the covariance of the {len(samples)} mismatch samples below, from numpy's default_rng with seed {args.seed}.",
         "Vref is the chopped mean at 50 % clock duty, and at 49 and 51 %, the specification's clock",
-        "limits. Drift is the box method over the chopped mean at 11 temperatures from -40 to 85 C, as",
-        "the drift bench takes it.",
+        "limits, without the chopped residual's growth with the split (model_duty.txt). Drift is the",
+        "box method over the chopped mean at 11 temperatures from -40 to 85 C, as the drift bench",
+        "takes it.",
         "",
         f"The samples come from benches/model_mismatch.sp at tt, every cell from its schematic, run by",
         "",
@@ -794,6 +795,38 @@ def write_yield(args, record):
 DUTY_POINTS = (0.45, 0.50, 0.55)
 WIDEST_COUNT = 3
 
+# a planted offset on one side of the amplifier's pair splits the static phases by about 100 mV
+PAIR_PLANT_V = 8e-3
+
+
+def plant_copy(cells, out, plant=PAIR_PLANT_V):
+    """Copies of the cells with plant in series with the gates of XM1a and XM1b in bgr_amp."""
+    cells, out = Path(cells), Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for path in cells.glob("*.spice"):
+        (out / path.name).write_text(path.read_text())
+    amp = (cells / "bgr_amp.spice").read_text()
+    planted, count = re.subn(r"^(XM1[ab] d1) g1 ", r"\1 g1_plant ", amp, flags=re.MULTILINE)
+    if count != 2:
+        raise MeasureError(f"{cells / 'bgr_amp.spice'}: {count} lines 'XM1a d1 g1' or 'XM1b d1 g1', not two")
+    planted = planted.replace(".ends bgr_amp", f"Vplant g1_plant g1 {plant:g}\n.ends bgr_amp", 1)
+    (out / "bgr_amp.spice").write_text("* written by measure.model plant: a deliberate offset for a design run\n"
+                                       + planted)
+
+
+def plant(args):
+    plant_copy(args.cells, args.out)
+    return []
+
+
+def split_gain(nominal, planted):
+    """The chopped residual's growth per volt squared of static phase split, from the model
+    parameters without mismatch and with a planted split."""
+    split = planted["phase_a_v"] - planted["phase_b_v"]
+    if abs(split) < 0.01:
+        raise MeasureError(f"the planted run splits its phases by {split * 1e3:.2f} mV, too little for a gain")
+    return (planted["chop_residual_v"] - nominal["chop_residual_v"]) / split ** 2
+
 
 def widest_samples(samples, count=WIDEST_COUNT):
     """The count samples with the widest static phase split, widest first."""
@@ -855,7 +888,7 @@ def read_tran_figures(folder):
     return figures
 
 
-def run_model_duty(work, params_path, phase_a, phase_b, duty):
+def run_model_duty(work, params_path, phase_a, phase_b, duty, gain):
     """The model in Icarus, chopping at 27 C and the typical supply, with a sample's static phases."""
     values = read_params(params_path)
     values["phase_a_v"], values["phase_b_v"] = phase_a, phase_b
@@ -867,7 +900,7 @@ def run_model_duty(work, params_path, phase_a, phase_b, duty):
                       capture_output=True, text=True).returncode:
         raise MeasureError("the model does not compile")
     bench = subprocess.run(["vvp", "-n", "model.vvp", f"+vdd={values['vdd_ref_v']}", f"+temp={values['temp_ref_c']}",
-                            f"+duty={duty}"], cwd=work, capture_output=True, text=True)
+                            f"+duty={duty}", f"+split_gain={gain!r}"], cwd=work, capture_output=True, text=True)
     (work / "run.log").write_text(bench.stdout + bench.stderr)
     if bench.returncode:
         raise MeasureError(f"the model run failed, see {work / 'run.log'}")
@@ -881,6 +914,8 @@ def duty_record(args):
     if read_params(params_path)["temp_ref_c"] != NOMINAL_TEMP_C:
         raise MeasureError(f"{params_path}: parameters not for the typical 27 C")
     chosen = widest_samples(read_samples(args.mismatch))
+    planted = read_params(Path(args.planted) / "spec" / "model" / "tt" / "model" / "model.params")
+    gain = split_gain(read_params(params_path), planted)
     work, nominal = Path(args.work), Path(args.tran)
     runs = [(name, figures, duty) for name, figures in chosen for duty in DUTY_POINTS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -889,15 +924,15 @@ def duty_record(args):
     rows = []
     for (name, figures, duty), tran in zip(runs, trans):
         model_vref = run_model_duty(work / f"model_{name}_{duty:.2f}", params_path, tran["vref_static_a_v"],
-                                    tran["vref_static_b_v"], duty)
+                                    tran["vref_static_b_v"], duty, gain)
         rows.append((name, figures, duty, tran, model_vref))
-    write_duty(args, rows)
+    write_duty(args, rows, gain, planted)
     model_errors = [abs(model - tran["vr_mean_v"]) for _, _, _, tran, model in rows]
     constant_errors = [abs(VREF_TARGET_V - tran["vr_mean_v"]) for _, _, _, tran, _ in rows]
     return [("duty_error_mv", max(model_errors) * 1e3), ("duty_constant_error_mv", max(constant_errors) * 1e3)]
 
 
-def write_duty(args, rows):
+def write_duty(args, rows, gain, planted):
     lines = [
         "Written by python3 -m measure.model duty (make model)",
         "",
@@ -910,10 +945,22 @@ def write_duty(args, rows):
         f"    {args.run_command or args.tran}",
         "",
         "with the sample's seed and the clock's duty parameter. The model runs in Icarus with",
-        "chop_seq, the typical corner's parameters and the sample's two static phases at 27 C, copied",
-        "from that tran run's operating points, so what it predicts is the chopped mean that the duty",
-        "and the chopped residual make of them. The split column is the mismatch run's, and the split",
-        "check is the tran run's split less it, which is zero where both decks drew the same devices.",
+        "chop_seq and the parameters of the model bench at tt on the schematic, from",
+        "",
+        f"    {args.params_command or args.params}",
+        "",
+        "but with the sample's two static phases at 27 C copied from that tran run's operating",
+        "points, so what it predicts is the chopped mean that the duty and the chopped residual make",
+        f"of them. The residual grows with the split as {gain:.4g} V per V squared, from the model bench",
+        f"at tt on a copy of the cells with {PAIR_PLANT_V * 1e3:g} mV in series with one side of the amplifier's pair",
+        f"(written by measure.model plant), whose phases split by {(planted['phase_a_v'] - planted['phase_b_v']) * 1e3:.1f} mV "
+        f"with a residual of {planted['chop_residual_v'] * 1e3:.3f} mV,",
+        "run by",
+        "",
+        f"    {args.plant_command or args.planted}",
+        "",
+        "The split column is the mismatch run's, and the split check is the tran run's split less it,",
+        "which is zero where both decks drew the same devices.",
         "The transistors' chopped Vref is vr's mean over the tran window, which vref equals once",
         "settled, because the filter carries no DC current. On the widest splits vref has not settled",
         "within the window and the tran post gives no vref there (a dash below).",
@@ -995,7 +1042,7 @@ def data_folder(args):
     return run_folder(args.dir)
 
 
-KINDS = {"points": point_list, "params": params, "compare": compare, "mismatch": mismatch,
+KINDS = {"points": point_list, "params": params, "compare": compare, "mismatch": mismatch, "plant": plant,
          "yield": yield_record, "duty": duty_record, "corners": corners}
 
 
@@ -1010,11 +1057,16 @@ def main(argv=None):
     parser.add_argument("--mismatch", help="signoff sim folder of model_mismatch on samples (yield, duty)")
     parser.add_argument("--drift", help="signoff sim folder of drift on the same samples (yield)")
     parser.add_argument("--tran", help="signoff sim folder of tran at tt without mismatch, on the schematic (duty)")
+    parser.add_argument("--planted", help="signoff sim folder of the model bench at tt with a planted split (duty)")
+    parser.add_argument("--plant-command", help="the command of the planted run, to write in it (duty)")
+    parser.add_argument("--params-command", help="the command of the run that gave --params, to write in it (duty)")
+    parser.add_argument("--cells", default="cells", help="cells to copy with the planted offset (plant)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (duty)")
     parser.add_argument("--draws", type=int, default=10000, help="draws (yield)")
     parser.add_argument("--seed", type=int, default=1, help="seed of the draws (yield)")
     parser.add_argument("--work", default="build/model/yield", help="folder for the runs (yield, duty)")
-    parser.add_argument("--out", help="the record (yield, duty, corners) or the deck's point list (points)")
+    parser.add_argument("--out", help="the record (yield, duty, corners), the deck's point list (points) or the "
+                        "planted cells' folder (plant)")
     parser.add_argument("--command", help="the command that made the record, to write in it")
     parser.add_argument("--mismatch-command", help="the command of the mismatch run, to write in it (yield)")
     parser.add_argument("--run-command", help="the command of the drift run (yield) or the tran run (duty)")
@@ -1022,7 +1074,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     needs = {"params": ("temp", "vdd"), "points": ("temp", "vdd", "out"), "corners": ("out",),
              "yield": ("params", "mismatch", "drift", "out"),
-             "duty": ("params", "mismatch", "tran", "out")}
+             "duty": ("params", "mismatch", "tran", "planted", "out"), "plant": ("out",)}
     missing = [name for name in needs.get(args.kind, ()) if getattr(args, name) is None]
     if missing:
         parser.error(f"{args.kind} needs {', '.join('--' + name for name in missing)}")

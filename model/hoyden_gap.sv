@@ -113,6 +113,10 @@ module hoyden_gap #(
   real r1a_r1b_error  = 0.0;  // (R1a - R1b) / R1
   real other_offset_v = 0.0;  // the rest, on both phases
 
+  // Chopping pulls vr's mean away from the phases' mean by more on a wide split, in the same
+  // sense for either sign. A testbench sets this gain from a run with a planted split.
+  real chop_split_gain = 0.0;  // 1/V
+
   // static phases
   function automatic real kelvin(input real celsius);
     return celsius + 273.15;
@@ -139,10 +143,15 @@ module hoyden_gap #(
   endfunction
 
   // mean of vr over a chop period whose phase A lasts duty of it
+  function automatic real residual(input real celsius, input real supply);
+    real split = static_phase(1'b0, celsius, supply) - static_phase(1'b1, celsius, supply);
+    return chop_residual_v + chop_split_gain * split * split;
+  endfunction
+
   function automatic real chopped_mean(input real celsius, input real supply, input real duty);
     real a = static_phase(1'b0, celsius, supply);
     real b = static_phase(1'b1, celsius, supply);
-    return (a + b) / 2.0 + chop_residual_v + (a - b) * (duty - 0.5);
+    return (a + b) / 2.0 + residual(celsius, supply) + (a - b) * (duty - 0.5);
   endfunction
 
   // bias_ok
@@ -170,7 +179,7 @@ module hoyden_gap #(
 
   always @(chop, bias_ok, vdd, temp_c, loaded) begin
     advance_filter();
-    vr = (loaded && bias_ok) ? static_phase(chop === 1'b0, temp_c, vdd) + chop_residual_v : 0.0;
+    vr = (loaded && bias_ok) ? static_phase(chop === 1'b0, temp_c, vdd) + residual(temp_c, vdd) : 0.0;
   end
 
   // filter

@@ -12,11 +12,13 @@ module model_tb;
 
   hoyden_gap dut (.*);
 
-  // clk, high for the duty share of each period (+duty=, default 0.5)
+  // clk, high for the duty share of each period (+duty=, default 0.5); +split_gain= sets
+  // the model's chopped residual per volt squared of split
   real duty = 0.5;
 
   initial begin : clock
     void'($value$plusargs("duty=%f", duty));
+    void'($value$plusargs("split_gain=%f", dut.chop_split_gain));
     if (duty <= 0.0 || duty >= 1.0) $fatal(1, "model_tb: duty %g is not between 0 and 1", duty);
     forever begin
       clk = 1'b1;

@@ -439,6 +439,39 @@ def test_sigma_interval():
         model.sigma_interval(1.0, 2)
 
 
+def test_plant_copy(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bgr_amp.spice").write_text(".subckt bgr_amp a\nXM1a d1 g1 cs cs pfet\nXM1b d1 g1 cs cs pfet\n"
+                                                     "XM2a d2 g2 cs cs pfet\n.ends bgr_amp\n")
+    (tmp_path / "cells" / "bgr_core.spice").write_text("* core\n")
+    model.plant_copy(tmp_path / "cells", tmp_path / "plant", 0.008)
+    text = (tmp_path / "plant" / "bgr_amp.spice").read_text()
+    assert "deliberate" in text.splitlines()[0]
+    assert "XM1a d1 g1_plant cs cs" in text and "XM1b d1 g1_plant cs cs" in text and "XM2a d2 g2 cs cs" in text
+    assert "Vplant g1_plant g1 0.008\n.ends bgr_amp" in text
+    assert (tmp_path / "plant" / "bgr_core.spice").read_text() == "* core\n"
+
+
+def test_plant_without_the_pair_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bgr_amp.spice").write_text(".subckt bgr_amp a\nXM1a d1 g1 cs cs pfet\n.ends bgr_amp\n")
+    with pytest.raises(MeasureError, match="1 lines"):
+        model.plant_copy(tmp_path / "cells", tmp_path / "plant")
+
+
+@pytest.mark.parametrize("split", [0.1, -0.1])
+def test_split_gain_in_both_signs(split):
+    nominal = {"phase_a_v": 0.6, "phase_b_v": 0.6, "chop_residual_v": 1.5e-4}
+    planted = {"phase_a_v": 0.6 + split / 2, "phase_b_v": 0.6 - split / 2, "chop_residual_v": 1.5e-4 - 8e-4}
+    assert model.split_gain(nominal, planted) == pytest.approx(-0.08)
+
+
+def test_split_gain_without_a_split_fails():
+    nominal = {"phase_a_v": 0.6, "phase_b_v": 0.6, "chop_residual_v": 1.5e-4}
+    with pytest.raises(MeasureError, match="too little"):
+        model.split_gain(nominal, dict(nominal, chop_residual_v=0.0))
+
+
 @pytest.mark.parametrize("gain", [6.5, -4.0])
 def test_tap_gain_in_both_signs(gain):
     samples = [(str(index), sample(split, gain=gain)) for index, split in enumerate((60.0, -20.0, 5.0))]
@@ -540,6 +573,13 @@ def test_model_duty_term(tmp_path, duty, shift):
     _, figures = run_icarus(tmp_path, with_values(phase_a_v=0.61, phase_b_v=0.59), "+vdd=1.8", "+temp=27",
                             f"+duty={duty}")
     assert figures["model_vref_v"] == pytest.approx(0.6 + shift, abs=5e-6)
+
+
+@pytest.mark.parametrize("phase_a, phase_b", [(0.65, 0.55), (0.55, 0.65)])
+def test_model_split_gain(tmp_path, phase_a, phase_b):
+    _, figures = run_icarus(tmp_path, with_values(phase_a_v=phase_a, phase_b_v=phase_b), "+vdd=1.8", "+temp=27",
+                            "+split_gain=-0.08")
+    assert figures["model_vref_v"] == pytest.approx(0.6 - 0.08 * 0.1 ** 2, abs=5e-6)
 
 
 def test_model_ripple_through_both_poles(tmp_path):
