@@ -566,19 +566,28 @@ def sigma_interval(sigma, count, z=1.959964):
     return sigma * math.sqrt(freedom / quantiles[0]), sigma * math.sqrt(freedom / quantiles[1])
 
 
+# a drift point this far from 0.600 V is a false operating point, not a static phase
+DRIFT_POINT_RANGE_V = 0.3
+
+
 def read_drift_samples(folder):
-    """Each sample's box drift and chopped-mean curve from a mismatch run of the drift bench."""
+    """Each sample's box drift, chopped-mean curve and what spoils it (None where nothing does)
+    from a mismatch run of the drift bench."""
     found = []
     for name, run in sample_runs(folder, "drift"):
-        curves = []
+        curves, spoiled = [], None
         for phase in ("a", "b"):
             table = read_table(run / f"drift_{phase}.txt", ("temp", "vref", "ptat", "bias_ok"))
             order = np.argsort(table.column("temp"))
-            curves.append((table.column("temp")[order], table.column("vref")[order]))
+            temp, vref = table.column("temp")[order], table.column("vref")[order]
+            far = np.flatnonzero(np.abs(vref - VREF_TARGET_V) > DRIFT_POINT_RANGE_V)
+            if len(far) and spoiled is None:
+                spoiled = f"phase {phase.upper()} at {temp[far[0]]:g} C gives {vref[far[0]]:.4g} V"
+            curves.append((temp, vref))
         if curves[0][0].shape != curves[1][0].shape or np.any(curves[0][0] != curves[1][0]):
             raise MeasureError(f"{run}: phases A and B were not run at the same temperatures")
         drift = read_log_values(run / "post.log", ("drift_ppm",))["drift_ppm"]
-        found.append((name, drift, curves[0][0], (curves[0][1] + curves[1][1]) / 2))
+        found.append((name, drift, curves[0][0], (curves[0][1] + curves[1][1]) / 2, spoiled))
     return found
 
 
@@ -642,7 +651,11 @@ def yield_record(args):
     names = [name for name, _ in samples]
     if [name for name, *_ in drift_samples] != names:
         raise MeasureError(f"{args.drift}: the drift run's samples are not those of {args.mismatch}")
-    drift_transistors = np.array([drift for _, drift, _, _ in drift_samples])
+    drift_transistors = np.array([drift for _, drift, _, _, _ in drift_samples])
+    spoiled = {name: reason for name, _, _, _, reason in drift_samples if reason}
+    valid = np.array([name not in spoiled for name in names])
+    if np.count_nonzero(valid) < 2:
+        raise MeasureError(f"{args.drift}: fewer than two samples give a drift")
 
     sample_sigma = float(np.std(measured, ddof=1))
     drawn_sigma = float(np.std(vref[:, 1], ddof=1))
@@ -650,7 +663,7 @@ def yield_record(args):
     record = dict(params_path=params_path, values=values, samples=samples, errors=errors, measured=measured,
                   model_static=model_static, rest=rest, nominal=nominal, gain=gain,
                   covariance=covariance, vref=vref, drift=drift, drift_own=drift_own,
-                  drift_transistors=drift_transistors, sample_sigma=sample_sigma, drawn_sigma=drawn_sigma,
+                  drift_transistors=drift_transistors, valid=valid, spoiled=spoiled, sample_sigma=sample_sigma, drawn_sigma=drawn_sigma,
                   interval=(low, high))
     write_yield(args, record)
     return [
@@ -661,8 +674,8 @@ def yield_record(args):
         ("sigma_high_mv", high * 1e3),
         ("drift_mean_ppm", float(drift.mean())),
         ("drift_max_ppm", float(drift.max())),
-        ("transistor_drift_mean_ppm", float(drift_transistors.mean())),
-        ("transistor_drift_max_ppm", float(drift_transistors.max())),
+        ("transistor_drift_mean_ppm", float(drift_transistors[valid].mean())),
+        ("transistor_drift_max_ppm", float(drift_transistors[valid].max())),
     ]
 
 
@@ -759,12 +772,22 @@ def write_yield(args, record):
         f"    {args.run_command or args.drift}",
         "",
         "The model's drift on each sample's own terms and over the draws is set beside it.",
+    ]
+    for name, reason in record["spoiled"].items():
+        lines += [f"Sample {name} is left out of the first two rows below: in its drift run {reason},",
+                  "which no static phase can give."]
+    valid = record["valid"]
+    kept, own = drift_transistors[valid], drift_own[valid]
+    lines += [
         "",
         "drift ppm/C                      mean    sigma   highest",
-        f"transistors, 30 samples       {drift_transistors.mean():7.2f}  {np.std(drift_transistors, ddof=1):7.2f}  "
-        f"{drift_transistors.max():7.2f}",
-        f"model, the samples' terms     {drift_own.mean():7.2f}  {np.std(drift_own, ddof=1):7.2f}  {drift_own.max():7.2f}",
+        f"transistors, {len(kept)} samples       {kept.mean():7.2f}  {np.std(kept, ddof=1):7.2f}  {kept.max():7.2f}",
+        f"model, the same samples' terms {own.mean():7.2f}  {np.std(own, ddof=1):7.2f}  {own.max():7.2f}",
         f"model, {count} draws         {drift.mean():7.2f}  {np.std(drift, ddof=1):7.2f}  {drift.max():7.2f}",
+        "",
+        f"Sample by sample the model's drift on its own terms differs from the transistors' by "
+        f"{np.sqrt(np.mean((own - kept) ** 2)):.2f} ppm/C rms,",
+        f"with a correlation of {np.corrcoef(own, kept)[0, 1]:.2f}.",
         "",
         "The mismatch samples",
         "",
@@ -781,8 +804,8 @@ def write_yield(args, record):
                      f"{errors['amp_load_v'][index] * 1e3:8.4f} {errors['mirror_error'][index] * 100:9.4f} "
                      f"{errors['r3_r0_error'][index] * 100:8.4f} {errors['r3_r1_error'][index] * 100:8.4f} "
                      f"{errors['r1a_r1b_error'][index] * 100:10.4f}  {measured[index]:.6f}       "
-                     f"{model_static[index]:.6f}  {rest[index] * 1e3:7.3f}  {drift_transistors[index]:6.2f} "
-                     f"{drift_own[index]:6.2f}")
+                     f"{model_static[index]:.6f}  {rest[index] * 1e3:7.3f}  "
+                     f"{drift_transistors[index] if valid[index] else math.nan:6.2f} {drift_own[index]:6.2f}")
     lines += [
         "",
         "Model parameters",

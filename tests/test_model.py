@@ -509,21 +509,27 @@ def test_tran_figures_without_vr_fail(tmp_path):
         model.read_tran_figures(tmp_path)
 
 
-def write_drift_sample(folder, name, drift, offset):
+def write_drift_sample(folder, name, drift, offset, false_point=None):
     run = folder / "spec" / "drift" / f"tt_sample_{name}"
     run.mkdir(parents=True)
     for phase, sign in (("a", 1), ("b", -1)):
+        vref = curve(model.DRIFT_TEMPS_C[::-1]) + sign * offset
+        if false_point and phase == "b":
+            vref[0] = false_point
         write_wrdata(run / f"drift_{phase}.txt", ("temp", "vref", "ptat", "bias_ok"), model.DRIFT_TEMPS_C[::-1],
-                     curve(model.DRIFT_TEMPS_C[::-1]) + sign * offset, np.full(11, 0.05), np.full(11, 1.8))
+                     vref, np.full(11, 0.05), np.full(11, 1.8))
     (run / "post.log").write_text(f"drift_ppm = {drift}\n")
 
 
 def test_drift_samples(tmp_path):
     write_drift_sample(tmp_path, "70002", 21.5, 0.01)
     write_drift_sample(tmp_path, "70001", 19.0, 0.02)
+    write_drift_sample(tmp_path, "70003", 5.9e12, 0.06, false_point=-8.9e8)
     found = model.read_drift_samples(tmp_path)
-    assert [(name, drift) for name, drift, _, _ in found] == [("70001", 19.0), ("70002", 21.5)]
+    assert [(name, drift) for name, drift, _, _, _ in found] == [("70001", 19.0), ("70002", 21.5), ("70003", 5.9e12)]
     assert found[0][3] == pytest.approx(curve(model.DRIFT_TEMPS_C))
+    assert found[0][4] is None and found[1][4] is None
+    assert found[2][4] == "phase B at 85 C gives -8.9e+08 V"
 
 
 def test_drift_samples_missing_fails(tmp_path):
