@@ -680,13 +680,13 @@ def yield_record(args):
 
 
 def term_table(errors, covariance):
-    lines = ["term                                        sigma        correlation"]
+    lines = [f"{'term':<47s} sigma       correlation with term"]
     sigmas = np.sqrt(np.diag(covariance))
     correlation = covariance / np.outer(sigmas, sigmas)
-    lines[0] += "  " + " ".join(f"{index + 1:>5d}" for index in range(len(NAMED_TERMS)))
+    lines.append(" " * 60 + " ".join(f"{index + 1:>5d}" for index in range(len(NAMED_TERMS))))
     for index, term in enumerate(NAMED_TERMS):
         label, scale, unit = TERM_LABELS[term]
-        lines.append(f"{index + 1} {label:<41s} {sigmas[index] * scale:7.4f} {unit:<3s}    "
+        lines.append(f"{index + 1} {label:<44s} {sigmas[index] * scale:7.4f} {unit:<3s}  "
                      + " ".join(f"{value:5.2f}" for value in correlation[index]))
     return lines
 
@@ -778,32 +778,36 @@ def write_yield(args, record):
                   "which no static phase can give."]
     valid = record["valid"]
     kept, own = drift_transistors[valid], drift_own[valid]
+    drift_low, drift_high = sigma_interval(float(np.std(kept, ddof=1)), len(kept))
     lines += [
         "",
         "drift ppm/C                      mean    sigma   highest",
         f"transistors, {len(kept)} samples       {kept.mean():7.2f}  {np.std(kept, ddof=1):7.2f}  {kept.max():7.2f}",
         f"model, the same samples' terms {own.mean():7.2f}  {np.std(own, ddof=1):7.2f}  {own.max():7.2f}",
-        f"model, {count} draws         {drift.mean():7.2f}  {np.std(drift, ddof=1):7.2f}  {drift.max():7.2f}",
+        f"model, {count} draws            {drift.mean():7.2f}  {np.std(drift, ddof=1):7.2f}  {drift.max():7.2f}",
         "",
         f"Sample by sample the model's drift on its own terms differs from the transistors' by "
         f"{np.sqrt(np.mean((own - kept) ** 2)):.2f} ppm/C rms,",
-        f"with a correlation of {np.corrcoef(own, kept)[0, 1]:.2f}.",
+        f"with a correlation of {np.corrcoef(own, kept)[0, 1]:.2f}. For {len(kept)} samples the 95 % interval of the "
+        f"transistors' drift sigma",
+        f"is {drift_low:.2f} to {drift_high:.2f} ppm/C, and the draws' {np.std(drift, ddof=1):.2f} ppm/C lies "
+        f"{'inside' if drift_low <= np.std(drift, ddof=1) <= drift_high else 'outside'} it.",
         "",
         "The mismatch samples",
         "",
         "Each sample's terms, its static mean from the transistors and the model's on its terms, and",
         "its drift from both.",
         "",
-        "sample  split mV  Q8/Q1 %  load mV  mirror %  R3/R0 %  R3/R1 %  R1a-R1b %  transistors V  model V   "
-        "rest mV  drift ppm/C",
-        "                                                                                                    "
-        "tran  model",
+        "sample  split mV  Q8/Q1 %  amp mV  mirror %  R3/R0 %  R3/R1 %  R1a-R1b %  tap mV  transistors V  "
+        "model V   rest mV  drift ppm/C",
+        " " * 109 + "tran  model",
     ]
     for index, (name, _) in enumerate(samples):
         lines.append(f"{name:<7s} {errors['offset_split_v'][index] * 1e3:8.2f} {errors['bjt_error'][index] * 100:8.4f} "
-                     f"{errors['amp_load_v'][index] * 1e3:8.4f} {errors['mirror_error'][index] * 100:9.4f} "
+                     f"{errors['amp_load_v'][index] * 1e3:7.3f} {errors['mirror_error'][index] * 100:9.4f} "
                      f"{errors['r3_r0_error'][index] * 100:8.4f} {errors['r3_r1_error'][index] * 100:8.4f} "
-                     f"{errors['r1a_r1b_error'][index] * 100:10.4f}  {measured[index]:.6f}       "
+                     f"{errors['r1a_r1b_error'][index] * 100:10.4f} {errors['r1_tap_v'][index] * 1e3:7.3f}  "
+                     f"{measured[index]:.6f}       "
                      f"{model_static[index]:.6f}  {rest[index] * 1e3:7.3f}  "
                      f"{drift_transistors[index] if valid[index] else math.nan:6.2f} {drift_own[index]:6.2f}")
     lines += [
