@@ -846,13 +846,21 @@ def plant(args):
     return []
 
 
+def tran_residual(folder):
+    """Static phase split and the chopped residual of vr (its mean less the static phases' mean)
+    from a run of signoff's tran deck at tt."""
+    figures = read_tran_figures(folder)
+    static_mean = (figures["vref_static_a_v"] + figures["vref_static_b_v"]) / 2
+    return figures["vref_static_a_v"] - figures["vref_static_b_v"], figures["vr_mean_v"] - static_mean
+
+
 def split_gain(nominal, planted):
-    """The chopped residual's growth per volt squared of static phase split, from the model
-    parameters without mismatch and with a planted split."""
-    split = planted["phase_a_v"] - planted["phase_b_v"]
+    """The chopped residual's growth per volt squared of static phase split, from (split,
+    residual) of a run without mismatch and of one with a planted split."""
+    split, residual = planted
     if abs(split) < 0.01:
         raise MeasureError(f"the planted run splits its phases by {split * 1e3:.2f} mV, too little for a gain")
-    return (planted["chop_residual_v"] - nominal["chop_residual_v"]) / split ** 2
+    return (residual - nominal[1]) / split ** 2
 
 
 def widest_samples(samples, count=WIDEST_COUNT):
@@ -941,8 +949,8 @@ def duty_record(args):
     if read_params(params_path)["temp_ref_c"] != NOMINAL_TEMP_C:
         raise MeasureError(f"{params_path}: parameters not for the typical 27 C")
     chosen = widest_samples(read_samples(args.mismatch))
-    planted = read_params(Path(args.planted) / "spec" / "model" / "tt" / "model" / "model.params")
-    gain = split_gain(read_params(params_path), planted)
+    planted = tran_residual(Path(args.planted) / "spec" / "tran" / "tt")
+    gain = split_gain(tran_residual(Path(args.tran) / "spec" / "tran" / "tt"), planted)
     work, nominal = Path(args.work), Path(args.tran)
     runs = [(name, figures, duty) for name, figures in chosen for duty in DUTY_POINTS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -978,11 +986,10 @@ def write_duty(args, rows, gain, planted):
         "",
         "but with the sample's two static phases at 27 C copied from that tran run's operating",
         "points, so what it predicts is the chopped mean that the duty and the chopped residual make",
-        f"of them. The residual grows with the split as {gain:.4g} V per V squared, from the model bench",
-        f"at tt on a copy of the cells with {PAIR_PLANT_V * 1e3:g} mV in series with one side of the amplifier's pair",
-        f"(written by measure.model plant), whose phases split by {(planted['phase_a_v'] - planted['phase_b_v']) * 1e3:.1f} mV "
-        f"with a residual of {planted['chop_residual_v'] * 1e3:.3f} mV,",
-        "run by",
+        f"of them. The residual grows with the split as {gain:.4g} V per V squared. That comes from the",
+        "tran deck without mismatch and from the same deck on a copy of the cells with",
+        f"{PAIR_PLANT_V * 1e3:g} mV in series with one side of the amplifier's pair (written by measure.model plant),",
+        f"whose phases split by {planted[0] * 1e3:.1f} mV and whose vr chops to {planted[1] * 1e3:.3f} mV from their mean, run by",
         "",
         f"    {args.plant_command or args.planted}",
         "",

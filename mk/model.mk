@@ -1,7 +1,7 @@
 # make model: the model bench at the three CI corners, then the mismatch, duty and drift records.
 # model-duty and model-yield read the runs that model-bench and model-samples leave in MODEL_OUT.
-# model-duty compares on the schematic, as its tran runs are, so its model parameters and the
-# planted split come from the bench on the schematic too.
+# model-duty compares on the schematic, as its tran runs are, so its model parameters come from
+# the bench on the schematic too.
 MODEL_OUT := build/model
 MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_BENCH := signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 2 --out $(MODEL_OUT)/bench
@@ -10,7 +10,7 @@ MODEL_MISMATCH := signoff sim model/mismatch.toml model_mismatch --corner tt --s
 MODEL_DRIFT := signoff sim $(CONFIG) drift --corner tt --samples 30 --seed 7 --schematic -j 2 --out $(MODEL_OUT)/drift
 MODEL_TRAN := signoff sim $(CONFIG) tran --corner tt --samples 0 --schematic --out $(MODEL_OUT)/tran
 MODEL_SCHEMATIC := signoff sim $(CONFIG) model --corner tt --samples 0 --schematic --out $(MODEL_OUT)/schematic
-MODEL_PLANTED := signoff sim $(CONFIG) model --corner tt --samples 0 --schematic -D cells=$(MODEL_OUT)/plant \
+MODEL_PLANTED := signoff sim $(CONFIG) tran --corner tt --samples 0 --schematic -D cells=$(MODEL_OUT)/plant \
 	--out $(MODEL_OUT)/planted
 MODEL_PARAMS := $(MODEL_OUT)/bench/spec/model/tt/model/model.params
 MODEL_DRAWS ?= 10000

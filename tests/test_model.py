@@ -461,15 +461,19 @@ def test_plant_without_the_pair_fails(tmp_path):
 
 @pytest.mark.parametrize("split", [0.1, -0.1])
 def test_split_gain_in_both_signs(split):
-    nominal = {"phase_a_v": 0.6, "phase_b_v": 0.6, "chop_residual_v": 1.5e-4}
-    planted = {"phase_a_v": 0.6 + split / 2, "phase_b_v": 0.6 - split / 2, "chop_residual_v": 1.5e-4 - 8e-4}
-    assert model.split_gain(nominal, planted) == pytest.approx(-0.08)
+    assert model.split_gain((0.0, 2.5e-4), (split, 2.5e-4 - 8e-4)) == pytest.approx(-0.08)
 
 
 def test_split_gain_without_a_split_fails():
-    nominal = {"phase_a_v": 0.6, "phase_b_v": 0.6, "chop_residual_v": 1.5e-4}
     with pytest.raises(MeasureError, match="too little"):
-        model.split_gain(nominal, dict(nominal, chop_residual_v=0.0))
+        model.split_gain((0.0, 2.5e-4), (0.002, 0.0))
+
+
+def test_tran_residual(tmp_path):
+    (tmp_path / "post.log").write_text("vr_mean_v = 0.5985\n")
+    (tmp_path / "run.log").write_text("vref_static_a_v = 0.548\nvref_static_b_v = 0.652\n")
+    split, residual = model.tran_residual(tmp_path)
+    assert split == pytest.approx(-0.104) and residual == pytest.approx(-0.0015)
 
 
 @pytest.mark.parametrize("gain", [6.5, -4.0])
