@@ -12,4 +12,4 @@ within the window. This is the case that signoff/pending lists as tran-wide-spli
 The duty record now takes vr's mean over the window as the transistors' chopped Vref, which
 vref equals once settled because the filter carries no DC current, and prints vref beside
 it where the post gives one. Where both are given they agree to within 0.19 mV
-(design/results/model_duty.txt, make model-duty on commit bb388c9).
+(design/results/model_duty.txt, `make model-duty` on commit d48c4d9).
