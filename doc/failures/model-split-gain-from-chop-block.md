@@ -1,8 +1,9 @@
 # Duty record: a split gain from the model bench's chopped block
 
-On the three widest samples the model first sat 1.23 to 1.35 mV above the transistors'
-chopped Vref at every duty, for either sign of split (`make model-duty` on commit b6938ef),
-because its chopped residual did not grow with the split. A gain for that growth was then
+On the two widest samples (128 and 119 mV between the phases, of either sign) the model first
+sat 1.23 to 1.35 mV above the transistors' chopped Vref at every duty, and 0.26 to 0.29 mV
+above on the third (81 mV), because its chopped residual did not grow with the split (`make
+model-duty` on commit b6938ef). A gain for that growth was then
 taken from the model bench at tt on the schematic with 8 mV planted on one side of the
 amplifier's pair (`make model-duty` on commit bae1ed9). Its chopped block gave a residual of
 +4.49 mV on the planted 104 mV split against +0.23 mV without it, the gain came out positive,
