@@ -142,12 +142,13 @@ module hoyden_gap #(
            + supply_gain * (supply - vdd_ref_v) + amp_load_v + r1_tap_v * ctat / ctat_ref + other_offset_v + split;
   endfunction
 
-  // mean of vr over a chop period whose phase A lasts duty of it
+  // chopped residual
   function automatic real residual(input real celsius, input real supply);
     real split = static_phase(1'b0, celsius, supply) - static_phase(1'b1, celsius, supply);
     return chop_residual_v + chop_split_gain * split * split;
   endfunction
 
+  // mean of vr over a chop period whose phase A lasts duty of it
   function automatic real chopped_mean(input real celsius, input real supply, input real duty);
     real a = static_phase(1'b0, celsius, supply);
     real b = static_phase(1'b1, celsius, supply);
