@@ -1,9 +1,9 @@
 // Real-number model of the hoyden-gap reference, for Icarus. Each static chop phase is a
-// quadratic in temperature fitted to the core's static points, which we split into the PTAT
-// share and the rest so that mismatch can scale each, plus a supply term. While chopping, vr
-// is a square wave between the two phases that follows chop from chop_seq, with the chopped
-// residual on top, and the filter's two poles turn it into vref and its ripple. vref stays at
-// 0 V until bias_ok, which follows vdd with the start-up's thresholds and delay.
+// quadratic in temperature through the core's points at -40, 27 and 85 C, split into a PTAT
+// share and the rest so that mismatch can scale each, plus a linear supply term. While
+// chopping, vr follows chop from chop_seq between the two phases with the chopped residual on
+// top, and the filter's two poles turn it into vref. vref stays at 0 V until bias_ok, which
+// follows vdd with the start-up's two thresholds and its delay.
 `timescale 1ns / 1ps
 
 module hoyden_gap #(
@@ -97,18 +97,25 @@ module hoyden_gap #(
     vdd_on_v        = values[13];
     vdd_off_v       = values[14];
     t_bias_s        = values[15];
-    if (filter_pole1_hz <= 0.0 || filter_pole2_hz <= 0.0 || t_bias_s < 0.0 || vdd_on_v < vdd_off_v)
+    if (filter_pole1_hz <= 0.0 || filter_pole2_hz <= 0.0 || t_bias_s < 0.0 || vdd_on_v <= 0.0 || vdd_off_v <= 0.0)
       $fatal(1, "hoyden_gap: %s: poles, delay or supply thresholds out of range", PARAMS);
     loaded = 1'b1;
   end
 
   // mismatch, set by a testbench for the yield record
   real offset_split_v = 0.0;  // phase A minus phase B, added to the fitted split
+  real bjt_error      = 0.0;  // Q8 against Q1, as a share of the PTAT drop
+  real amp_load_v     = 0.0;  // the amplifier's offset that chopping leaves, at vr
+  real r1_tap_v       = 0.0;  // the R1 taps' mismatch, at vr
   real mirror_error   = 0.0;  // output leg against the mean of legs A and B
   real r3_r0_error    = 0.0;
   real r3_r1_error    = 0.0;  // R1 is the mean of R1a and R1b
   real r1a_r1b_error  = 0.0;  // (R1a - R1b) / R1
   real other_offset_v = 0.0;  // the rest, on both phases
+
+  // Chopping pulls vr's mean away from the phases' mean by more on a wide split, in the same
+  // sense for either sign. A testbench sets this gain from a run with a planted split.
+  real chop_split_gain = 0.0;  // 1/V
 
   // static phases
   function automatic real kelvin(input real celsius);
@@ -123,34 +130,47 @@ module hoyden_gap #(
 
   // The R1 imbalance pushes its current into Q1 against Q8, so it moves the PTAT current by
   // 1/ln 8 of the CTAT share and the R1b current by a half.
+  // The taps' mismatch is a share of the voltage across R1, which follows Vbe, so it scales
+  // with the CTAT share.
   function automatic real static_phase(input bit phase_b, input real celsius, input real supply);
-    real ptat  = ptat_v * kelvin(celsius) / kelvin(temp_ref_c);
-    real ctat  = fitted_phase(phase_b, celsius) - ptat;
-    real split = phase_b ? -offset_split_v / 2.0 : offset_split_v / 2.0;
-    return (1.0 + mirror_error) * ((1.0 + r3_r0_error) * ptat
+    real ptat      = ptat_v * kelvin(celsius) / kelvin(temp_ref_c);
+    real ctat      = fitted_phase(phase_b, celsius) - ptat;
+    real ctat_ref  = fitted_phase(phase_b, temp_ref_c) - ptat_v;
+    real split     = phase_b ? -offset_split_v / 2.0 : offset_split_v / 2.0;
+    return (1.0 + mirror_error) * ((1.0 + r3_r0_error) * (1.0 + bjt_error) * ptat
              + (1.0 + r3_r1_error) * (1.0 + (1.0 / $ln(8.0) + 0.5) * r1a_r1b_error) * ctat)
-           + supply_gain * (supply - vdd_ref_v) + other_offset_v + split;
+           + supply_gain * (supply - vdd_ref_v) + amp_load_v + r1_tap_v * ctat / ctat_ref + other_offset_v + split;
+  endfunction
+
+  // chopped residual
+  function automatic real residual(input real celsius, input real supply);
+    real split = static_phase(1'b0, celsius, supply) - static_phase(1'b1, celsius, supply);
+    return chop_residual_v + chop_split_gain * split * split;
   endfunction
 
   // mean of vr over a chop period whose phase A lasts duty of it
   function automatic real chopped_mean(input real celsius, input real supply, input real duty);
     real a = static_phase(1'b0, celsius, supply);
     real b = static_phase(1'b1, celsius, supply);
-    return (a + b) / 2.0 + chop_residual_v + (a - b) * (duty - 0.5);
+    return (a + b) / 2.0 + residual(celsius, supply) + (a - b) * (duty - 0.5);
   endfunction
 
   // bias_ok
-  bit supply_up = 1'b0;
+  // The delay starts where vdd crosses vdd_on, and bias_ok is held low below vdd_off. At
+  // ss_cold vdd_on can lie under vdd_off, so neither threshold may replace the other.
+  bit supply_up = 1'b0, armed = 1'b0;
 
   always @(vdd, loaded)
     if (loaded) begin
-      if (vdd < vdd_off_v) bias_ok = 1'b0;
       supply_up = (vdd >= vdd_on_v);
+      if (!supply_up && vdd < vdd_off_v) armed = 1'b0;
+      bias_ok = armed && vdd >= vdd_off_v;
     end
 
   always @(posedge supply_up) begin : bias_delay
     #(t_bias_s * 1s);
-    bias_ok = 1'b1;
+    armed   = 1'b1;
+    bias_ok = (vdd >= vdd_off_v);
   end
 
   always @(negedge supply_up) disable bias_delay;
@@ -160,7 +180,7 @@ module hoyden_gap #(
 
   always @(chop, bias_ok, vdd, temp_c, loaded) begin
     advance_filter();
-    vr = (loaded && bias_ok) ? static_phase(chop === 1'b0, temp_c, vdd) + chop_residual_v : 0.0;
+    vr = (loaded && bias_ok) ? static_phase(chop === 1'b0, temp_c, vdd) + residual(temp_c, vdd) : 0.0;
   end
 
   // filter
