@@ -24,7 +24,7 @@ XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=72
 let level = 1
 foreach phase a b
   alterparam clk_level = $&level
-  echo "temp vref ptat bias_ok" > drift_{$phase}.txt
+  echo "temp vref ptat bias_ok vr" > drift_{$phase}.txt
   foreach t -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
     * benches/static_start, with the temperature set again after each reset, which drops it
     alterparam start_fresh = 1
@@ -39,7 +39,8 @@ foreach phase a b
     let vref_point = v(vref)
     let ptat_point = v(xdut.vb) - v(xdut.vx)
     let bias_point = v(bias_ok)
-    echo "$t $&vref_point $&ptat_point $&bias_point" >> drift_{$phase}.txt
+    let vr_point = v(xdut.vr)
+    echo "$t $&vref_point $&ptat_point $&bias_point $&vr_point" >> drift_{$phase}.txt
   end
   let level = 0
 end

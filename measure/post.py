@@ -20,6 +20,9 @@ from .figures import (
 # BJTs off
 PTAT_LIVE_V = 0.020
 VR_VREF_LIMIT_MV = 0.2
+# the filter carries no DC current, so a static point whose vref leaves vr is a false solution
+# of the filter's res_xhigh_po (seen at -8.9e8 V on one mismatch sample at 85 C)
+STATIC_VR_VREF_LIMIT_MV = 1.0
 DRIFT_RANGE_C = (-40.0, 85.0)
 STARTUP_TAIL_S = 200e-6
 MIN_GAP_COUNT = 4
@@ -30,7 +33,7 @@ def drift(folder, args, notes):
     log = read_log_values(folder / "run.log", ("vdd_v",))
     phases = {}
     for phase in ("a", "b"):
-        table = read_table(folder / f"drift_{phase}.txt", ("temp", "vref", "ptat", "bias_ok"))
+        table = read_table(folder / f"drift_{phase}.txt", ("temp", "vref", "ptat", "bias_ok", "vr"))
         temp = table.column("temp")
         check_sweep(table.path, temp)
         if temp.min() > DRIFT_RANGE_C[0] or temp.max() < DRIFT_RANGE_C[1]:
@@ -39,6 +42,13 @@ def drift(folder, args, notes):
         if len(dead):
             notes.append(f"phase {phase.upper()} is not in its live state at {', '.join(f'{t:g}' for t in dead)} C "
                          f"(bias_ok low or under {PTAT_LIVE_V * 1e3:g} mV across R0), so no drift is given")
+            return []
+        vref = table.column("vref")
+        false = temp[(np.abs(vref - table.column("vr")) > STATIC_VR_VREF_LIMIT_MV * 1e-3)
+                     | (vref <= 0) | (vref >= log["vdd_v"])]
+        if len(false):
+            notes.append(f"phase {phase.upper()} has vref off vr or outside the rails at "
+                         f"{', '.join(f'{t:g}' for t in false)} C, a false operating point, so no drift is given")
             return []
         # the phases are averaged point by point, paired by temperature whatever the sweep order
         order = np.argsort(temp)

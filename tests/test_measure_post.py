@@ -20,17 +20,19 @@ def assert_failed(result, text):
 
 # drift
 
-DRIFT_NAMES = ("temp", "vref", "ptat", "bias_ok")
+DRIFT_NAMES = ("temp", "vref", "ptat", "bias_ok", "vr")
 DRIFT_LOG = "vdd_v = 1.80000000e+00\n"
 
 
-def write_drift(folder, wrdata, dead_at=None, bias_low_at=None, log=DRIFT_LOG):
+def write_drift(folder, wrdata, dead_at=None, bias_low_at=None, false_at=None, log=DRIFT_LOG):
     temp = np.arange(-40.0, 85.5, 12.5)
     curve = 0.6 - 2e-6 * (temp - 22.5) ** 2
     for phase, shift in (("a", 1e-3), ("b", -1e-3)):
         ptat = np.where(temp == dead_at, 0.002, 0.05) if phase == "b" else np.full_like(temp, 0.05)
         bias_ok = np.where(temp == bias_low_at, 0.1, 1.8) if phase == "a" else np.full_like(temp, 1.8)
-        wrdata(folder / f"drift_{phase}.txt", DRIFT_NAMES, temp, curve + shift, ptat, bias_ok)
+        vr = curve + shift
+        vref = vr + np.where(temp == false_at[1], false_at[2], 0) if false_at and false_at[0] == phase else vr
+        wrdata(folder / f"drift_{phase}.txt", DRIFT_NAMES, temp, vref, ptat, bias_ok, vr)
     (folder / "run.log").write_text(log)
 
 
@@ -53,6 +55,20 @@ def test_drift_dead_point_gives_no_figure(tmp_path, wrdata, post, where):
     assert returncode == 0 and figures == {} and "live state" in stderr
 
 
+# vref off vr: far off, just past the 1 mV bar, and above the supply
+@pytest.mark.parametrize("false_at", [("b", 85.0, -8.87e8), ("a", -40.0, 1.2e-3), ("b", 10.0, 1.3)])
+def test_drift_false_point_gives_no_figure(tmp_path, wrdata, post, false_at):
+    write_drift(tmp_path, wrdata, false_at=false_at)
+    returncode, figures, _, stderr = post(tmp_path, "drift")
+    assert returncode == 0 and figures == {} and "false operating point" in stderr
+
+
+def test_drift_point_within_a_millivolt_of_vr_is_kept(tmp_path, wrdata, post):
+    write_drift(tmp_path, wrdata, false_at=("a", 10.0, 0.8e-3))
+    returncode, figures, _, _ = post(tmp_path, "drift")
+    assert returncode == 0 and "drift_ppm" in figures
+
+
 def test_drift_refuses_transient_fallback(tmp_path, wrdata, post):
     write_drift(tmp_path, wrdata, log="Note: Transient op started\n" + DRIFT_LOG)
     assert_failed(post(tmp_path, "drift"), "transient fallback")
@@ -73,7 +89,7 @@ def test_drift_non_monotonic_points(tmp_path, wrdata, post, cases):
 def test_drift_short_range(tmp_path, wrdata, post):
     write_drift(tmp_path, wrdata)
     temp = np.arange(-40.0, 60.5, 12.5)
-    wrdata(tmp_path / "drift_a.txt", DRIFT_NAMES, temp, 0.6 + 0 * temp, 0.05 + 0 * temp, 1.8 + 0 * temp)
+    wrdata(tmp_path / "drift_a.txt", DRIFT_NAMES, temp, 0.6 + 0 * temp, 0.05 + 0 * temp, 1.8 + 0 * temp, 0.6 + 0 * temp)
     assert_failed(post(tmp_path, "drift"), "do not reach")
 
 
@@ -256,9 +272,10 @@ def test_drift_phase_b_swept_from_hot_to_cold(tmp_path, wrdata, post):
     # opposite slopes average to a flat line only when the points are paired by temperature
     temp = np.arange(-40.0, 85.5, 12.5)
     ones = np.ones_like(temp)
-    wrdata(tmp_path / "drift_a.txt", DRIFT_NAMES, temp, 0.6 + 1e-5 * (temp + 40), 0.05 * ones, 1.8 * ones)
+    wrdata(tmp_path / "drift_a.txt", DRIFT_NAMES, temp, 0.6 + 1e-5 * (temp + 40), 0.05 * ones, 1.8 * ones,
+           0.6 + 1e-5 * (temp + 40))
     wrdata(tmp_path / "drift_b.txt", DRIFT_NAMES, temp[::-1], 0.6 - 1e-5 * (temp[::-1] + 40),
-           0.05 * ones, 1.8 * ones)
+           0.05 * ones, 1.8 * ones, 0.6 - 1e-5 * (temp[::-1] + 40))
     (tmp_path / "run.log").write_text(DRIFT_LOG)
     returncode, figures, _, _ = post(tmp_path, "drift")
     assert returncode == 0
