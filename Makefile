@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
 .PHONY: venv typ check test signoff layout core corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple clean
+	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-interface clean
 
 venv: $(VENV)/.done
 
@@ -106,8 +106,11 @@ design-filter: venv
 design-plant-ripple: venv
 	$(PYTHON) design/plant_ripple.py
 
+design-interface: venv
+	bash design/interface.sh
+
 design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom \
-	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple
+	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-interface
 
 clean:
 	rm -rf build

@@ -93,6 +93,15 @@ def _crossings(t, v, threshold):
     return times, np.where(high[index + 1], 1, -1)
 
 
+def crossing_times(t, v, threshold, direction):
+    """Times at which v crosses threshold rising (direction +1) or falling (-1)."""
+    t, v = _arrays(t, v)
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be +1 or -1, not {direction!r}")
+    times, directions = _crossings(t, v, threshold)
+    return times[directions == direction]
+
+
 def _phase_segments(t, phi1, phi2, threshold):
     """(state, begin, end) of every stretch of constant phase state."""
     times1, directions1 = _crossings(t, phi1, threshold)

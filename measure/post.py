@@ -10,6 +10,7 @@ from .figures import (
     box_drift_ppm,
     chop_error_mv,
     count_chop_periods,
+    crossing_times,
     folded_ripple_pp,
     min_gap_ns,
     phase_gaps,
@@ -105,12 +106,13 @@ def nocgen(folder, args, notes):
 
 
 def startup(folder, args, notes):
-    table = read_table(folder / "startup.txt", ("time", "v(vref)", "v(bias_ok)"))
+    table = read_table(folder / "startup.txt", ("time", "v(vref)", "v(xdut.bias_ok)", "v(xdut.chop)", "v(ready)"))
     log = read_log_values(folder / "run.log", ("vdd_v",))
     time = table.column("time")
     check_time(table.path, time)
     vref = table.column("v(vref)")
-    bias_ok = table.column("v(bias_ok)")
+    bias_ok = table.column("v(xdut.bias_ok)")
+    threshold = log["vdd_v"] / 2
 
     # final value and tail
     t_tail = time[-1] - STARTUP_TAIL_S
@@ -119,11 +121,34 @@ def startup(folder, args, notes):
     tail = time >= t_tail
     tail_vref = np.append(vref[tail], np.interp(t_tail, time, vref))
     tail_bias = np.append(bias_ok[tail], np.interp(t_tail, time, bias_ok))
+    if np.min(tail_bias) <= threshold:
+        notes.append("bias_ok is not high through the last 200 us, so no settling time is given")
+        return figures
+
+    # the sequencer from bias_ok's last rise
+    bias_rises = crossing_times(time, bias_ok, threshold, 1)
+    t_bias = bias_rises[-1] if len(bias_rises) else time[0]
+    figures.append(("bias_ok_us", t_bias * 1e6))
+    chop_falls = crossing_times(time, table.column("v(xdut.chop)"), threshold, -1)
+    chop_falls = chop_falls[chop_falls > t_bias]
+    if len(chop_falls):
+        figures.append(("chop_fall_us", chop_falls[0] * 1e6))
+    ready = table.column("v(ready)")
+    ready_rises = crossing_times(time, ready, threshold, 1)
+    ready_rises = ready_rises[ready_rises > t_bias]
+    ready_high = len(ready_rises) > 0 and ready[-1] > threshold
+    if ready_high:
+        t_ready = ready_rises[-1]
+        figures.append(("ready_us", t_ready * 1e6))
+        figures.append(("vref_ready_error_mv", (np.interp(t_ready, time, vref) - final) * 1e3))
+    if not len(chop_falls):
+        notes.append("chop never falls after bias_ok rises, so the part never chops and no settling time is given")
+        return figures
+    if not ready_high:
+        notes.append("ready does not rise after bias_ok and stay high, so no settling time is given")
+        return figures
     if np.max(np.abs(tail_vref - final)) > 1e-3 * abs(final):
         notes.append("vref moves by more than 0.1 % in the last 200 us, so no settling time is given")
-        return figures
-    if np.min(tail_bias) <= log["vdd_v"] / 2:
-        notes.append("bias_ok is not high through the last 200 us, so no settling time is given")
         return figures
 
     # last exit from the 1 % band
@@ -138,6 +163,29 @@ def startup(folder, args, notes):
         settle = time[index] + error0 / (error0 - error1) * (time[index + 1] - time[index])
     figures.append(("settle_us", settle * 1e6))
     return figures
+
+
+def interface(folder, args, notes):
+    names = ("vdd_v", "chop_hold_a_min_v", "chop_hold_b_max_v", "mux_hold_a_min_v", "mux_hold_b_max_v",
+             "chop_rise_delay", "chop_fall_delay")
+    edges = {"low_a": "leaf_a", "low_b": "leaf_b", "high_c": "leaf_c", "high_d": "leaf_d"}
+    log = read_log_values(folder / "run.log", names + tuple(edges) + tuple(edges.values()))
+    half = log["vdd_v"] / 2
+
+    # the state comes from sources, so the run stands only if each of them moves after its leaf edge
+    lead = min(log[state] - log[leaf] for state, leaf in edges.items())
+    figures = [("state_after_leaf_ns", lead * 1e9)]
+    if lead <= 0:
+        notes.append("a state source moves before the clock leaf edge that loads it, so the run is not accepted")
+        return figures
+    return figures + [
+        ("hold_a_margin_v", log["chop_hold_a_min_v"] - half),
+        ("hold_b_margin_v", half - log["chop_hold_b_max_v"]),
+        ("chop_dip_mv", max(log["vdd_v"] - log["chop_hold_a_min_v"], log["chop_hold_b_max_v"]) * 1e3),
+        ("mux_dip_mv", max(log["vdd_v"] - log["mux_hold_a_min_v"], log["mux_hold_b_max_v"]) * 1e3),
+        ("chop_rise_delay_ns", log["chop_rise_delay"] * 1e9),
+        ("chop_fall_delay_ns", log["chop_fall_delay"] * 1e9),
+    ]
 
 
 def refuse_transient_op(folder):
@@ -193,7 +241,7 @@ def loop(folder, args, notes):
 
 
 KINDS = {"drift": drift, "tran": tran, "nocgen": nocgen, "startup": startup,
-         "op": op, "psrr": psrr, "loop": loop}
+         "op": op, "psrr": psrr, "loop": loop, "interface": interface}
 
 
 def data_folder(args):

@@ -220,12 +220,19 @@ def test_nocgen_too_few_gaps(tmp_path, wrdata, clock, post):
 
 # startup
 
-def write_startup(folder, wrdata, tau=50e-6, bias_level=1.8, t_end=2e-3):
-    t = np.linspace(0.0, t_end, 20001)
+STARTUP_NAMES = ("time", "v(vref)", "v(xdut.bias_ok)", "v(xdut.chop)", "v(ready)")
+
+
+def write_startup(folder, wrdata, tau=50e-6, bias_level=1.8, t_end=2e-3, chop_from=140e-6, ready_at=1332.5e-6):
+    t = np.union1d(np.linspace(0.0, t_end, 20001), np.arange(0.0, t_end, 2.5e-6) + 1e-9)
     vref = 0.6 * (1 - np.exp(-t / tau))
-    bias_ok = np.where(t > 20e-6, bias_level, 0.0)
-    wrdata(folder / "startup.txt", ("time", "v(vref)", "v(bias_ok)"), t, vref, bias_ok)
+    bias_ok = np.where(t > 45.2e-6, bias_level, 0.0)
+    # chop high until its first fall, then a 200 kHz square wave
+    chop = np.where((t < chop_from) | (np.floor((t - chop_from) / 2.5e-6) % 2 == 1), 1.8, 0.0)
+    ready = np.where(t > ready_at, 1.8, 0.0)
+    wrdata(folder / "startup.txt", STARTUP_NAMES, t, vref, bias_ok, chop, ready)
     (folder / "run.log").write_text(LOG)
+    return t, vref
 
 
 def test_startup_settled(tmp_path, wrdata, post):
@@ -234,6 +241,38 @@ def test_startup_settled(tmp_path, wrdata, post):
     assert returncode == 0
     assert figures["vref_v"] == pytest.approx(0.6, abs=1e-6)
     assert figures["settle_us"] == pytest.approx(50 * math.log(100), rel=1e-3)
+
+
+def test_startup_sequencer_times(tmp_path, wrdata, post):
+    t, vref = write_startup(tmp_path, wrdata, tau=200e-6)
+    returncode, figures, _, _ = post(tmp_path, "startup")
+    assert returncode == 0
+    assert figures["bias_ok_us"] == pytest.approx(45.2, abs=0.2)
+    assert figures["chop_fall_us"] == pytest.approx(140.0, abs=0.2)
+    assert figures["ready_us"] == pytest.approx(1332.5, abs=0.2)
+    # vref is 0.6 V less 0.77 mV at ready's rise, against a final mean about 0.04 mV low
+    final = figures["vref_v"]
+    expected = (0.6 * (1 - math.exp(-1332.5 / 200)) - final) * 1e3
+    assert expected == pytest.approx(-0.73, abs=0.02)
+    assert figures["vref_ready_error_mv"] == pytest.approx(expected, abs=0.01)
+
+
+def test_startup_never_chops(tmp_path, wrdata, post):
+    write_startup(tmp_path, wrdata, chop_from=3e-3)
+    returncode, figures, _, stderr = post(tmp_path, "startup")
+    assert returncode == 0
+    assert "chop_fall_us" not in figures and "settle_us" not in figures
+    assert "ready_us" in figures and "vref_v" in figures
+    assert "never chops" in stderr
+
+
+def test_startup_ready_never_rises(tmp_path, wrdata, post):
+    write_startup(tmp_path, wrdata, ready_at=3e-3)
+    returncode, figures, _, stderr = post(tmp_path, "startup")
+    assert returncode == 0
+    assert "ready_us" not in figures and "settle_us" not in figures
+    assert "chop_fall_us" in figures
+    assert "ready" in stderr
 
 
 def test_startup_still_moving(tmp_path, wrdata, post):
@@ -252,6 +291,13 @@ def test_startup_bias_not_ok(tmp_path, wrdata, post):
     assert "bias_ok" in stderr
 
 
+def test_startup_without_chop_fails(tmp_path, wrdata, post):
+    t = np.linspace(0.0, 2e-3, 2001)
+    wrdata(tmp_path / "startup.txt", ("time", "v(vref)", "v(xdut.bias_ok)", "v(ready)"), t, 0.6 + 0 * t, 1.8 + 0 * t, 1.8 + 0 * t)
+    (tmp_path / "run.log").write_text(LOG)
+    assert_failed(post(tmp_path, "startup"), "v(xdut.chop)")
+
+
 def test_drift_phase_b_swept_from_hot_to_cold(tmp_path, wrdata, post):
     # opposite slopes average to a flat line only when the points are paired by temperature
     temp = np.arange(-40.0, 85.5, 12.5)
@@ -264,3 +310,58 @@ def test_drift_phase_b_swept_from_hot_to_cold(tmp_path, wrdata, post):
     assert returncode == 0
     assert figures["drift_ppm"] == pytest.approx(0, abs=1e-6)
     assert figures["drift_a_ppm"] == pytest.approx(1.25e-3 / 0.6006 / 125 * 1e6, rel=1e-3)
+
+
+# interface
+
+INTERFACE_LOG = """vdd_v = 1.62
+chop_hold_a_min_v = 1.6
+chop_hold_b_max_v = 0.03
+mux_hold_a_min_v = 1.5
+mux_hold_b_max_v = 0.004
+chop_rise_delay = 4e-10
+chop_fall_delay = 5e-10
+leaf_a = 2.75e-05
+low_a = 2.7500{a}e-05
+leaf_b = 5.25e-05
+low_b = 5.2500{b}e-05
+leaf_c = 5.5e-05
+high_c = 5.5000{c}e-05
+leaf_d = 8e-05
+high_d = 8.0000{d}e-05
+"""
+
+
+def test_interface_margins(tmp_path, post):
+    (tmp_path / "run.log").write_text(INTERFACE_LOG.format(a=5, b=4, c=3, d=6))
+    returncode, figures, _, _ = post(tmp_path, "interface")
+    assert returncode == 0
+    assert figures["state_after_leaf_ns"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["hold_a_margin_v"] == pytest.approx(0.79, abs=1e-9)
+    assert figures["hold_b_margin_v"] == pytest.approx(0.78, abs=1e-9)
+    assert figures["chop_dip_mv"] == pytest.approx(30, abs=1e-6)
+    assert figures["mux_dip_mv"] == pytest.approx(120, abs=1e-6)
+    assert figures["chop_fall_delay_ns"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_interface_earliest_state_in_either_order(tmp_path, post):
+    for order in ((2, 7, 7, 7), (7, 7, 7, 2)):
+        (tmp_path / "run.log").write_text(INTERFACE_LOG.format(a=order[0], b=order[1], c=order[2], d=order[3]))
+        returncode, figures, _, _ = post(tmp_path, "interface")
+        assert returncode == 0
+        assert figures["state_after_leaf_ns"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_interface_state_before_leaf_not_accepted(tmp_path, post):
+    text = INTERFACE_LOG.format(a=5, b=5, c=5, d=5).replace("high_c = 5.50005e-05", "high_c = 5.49995e-05")
+    (tmp_path / "run.log").write_text(text)
+    returncode, figures, _, stderr = post(tmp_path, "interface")
+    assert returncode == 0
+    assert figures["state_after_leaf_ns"] == pytest.approx(-0.5, abs=1e-6)
+    assert "hold_a_margin_v" not in figures
+    assert "not accepted" in stderr
+
+
+def test_interface_missing_measure_fails(tmp_path, post):
+    (tmp_path / "run.log").write_text(INTERFACE_LOG.format(a=5, b=5, c=5, d=5).replace("leaf_d = 8e-05\n", ""))
+    assert_failed(post(tmp_path, "interface"), "leaf_d")
