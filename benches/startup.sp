@@ -22,11 +22,15 @@ Xdut vdd 0 clk rst_n chop_en phase vref ready hoyden_gap
 XCload vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=72
 Cready ready 0 20f
 
+* The port cells sit idle between clk edges, so their devices are bypassed while their
+* voltages stand still; with the chop edges taking small steps anyway, 500 ns is the longest step.
+.option bypass=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xdut.bias_ok) v(xdut.chop) v(ready) v(vdd)
-tran 100n 2m 0 100n
+tran 100n 2m 0 500n
 let supply = vecmax(v(vdd))
 echo "vdd_v = $&supply"
 wrdata startup.txt v(vref) v(xdut.bias_ok) v(xdut.chop) v(ready)

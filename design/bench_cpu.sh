@@ -7,6 +7,8 @@ out=$root/design/results/bench_cpu.txt
 mkdir -p "$run"
 cd "$root"
 
+commit=$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- benches cells signoff || echo " with local changes")
+
 rows=()
 for bench in op drift psrr loop nocgen tran startup; do
     /usr/bin/time -f "%U %S" -o "$run/$bench.time" \
@@ -20,9 +22,14 @@ done
 {
     echo "Written by design/bench_cpu.sh"
     echo
+    echo "on commit $commit"
+    echo
     echo "CPU time (user + system) of signoff sim for each bench at ss_cold with one core, which"
-    echo "includes ngspice, the post script and signoff's own work. nocgen and startup make two"
-    echo "runs each (vdd 1.62 and 1.98 V; ramps of 1 and 100 us)."
+    echo "includes ngspice, Icarus inside it, the post script and signoff's own work. nocgen and"
+    echo "startup make two runs each (vdd 1.62 and 1.98 V; ramps of 1 and 100 us). startup runs"
+    echo "hoyden_gap with chop_seq's logic in Icarus and its port cells as transistors, the others"
+    echo "bgr_top with the bench's clock. The machine was shared with other work, so the times"
+    echo "compare within this table better than with earlier ones."
     echo
     echo "bench     runs   total_s   per_run_s"
     printf "%s\n" "${rows[@]}"

@@ -9,8 +9,10 @@ cd "$root"
 
 figure() { printf '%s\n' "$line" | grep -oE "(^|[ ,:])$1=[^,]+" | head -1 | sed 's/.*=//' || true; }
 
+commit=$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- design cells benches || echo " with local changes")
+
 status=0
-signoff sim design/interface.toml interface --corner tt,ss_cold --samples 0 -j 2 --out "$run" > "$run.log" 2>&1 || status=$?
+signoff sim design/interface.toml interface --corner tt,ss_cold --samples 0 -j 1 --out "$run" > "$run.log" 2>&1 || status=$?
 cat "$run.log"
 
 # one row a corner from signoff's figure lines; a missing figure stays visible as "none"
@@ -32,14 +34,18 @@ done
 
 {
     echo "Written by design/interface.sh from signoff sim design/interface.toml interface --corner tt,ss_cold"
+    echo "on commit $commit"
     echo
     echo "The input buffers, the clock leaf's buffer, the chop multiplexer and the output cell run as the"
-    echo "kit's transistors for 20 clk periods (chopping, hold A from 27.5 us, hold B from 55 us, chopping"
-    echo "from 82.5 us), with high_level and low_level from sources 0.6 ns after the leaf edge that loads"
-    echo "each. lead is the earliest state change after its leaf edge, both read from the run's waveforms at"
-    echo "vdd/2, and a run is accepted only where it is positive. The margins are chop's distance from vdd/2"
-    echo "through each hold, and the dips are the largest excursion of chop and of the multiplexer's output"
-    echo "from their held level. The delays run from the leaf to chop while chopping."
+    echo "kit's transistors, extracted from the kit's layout, for 20 clk periods (chopping, hold A from"
+    echo "27.5 us, hold B from 55 us, chopping from 82.5 us). high_level and low_level come from sources"
+    echo "0.6 ns after the leaf edge that loads each (low_level on rising edges, high_level on falling"
+    echo "ones). No flip-flop is simulated, so none can move early, but the run still reads every state"
+    echo "change and its leaf edge from the waveforms at vdd/2, and lead is the shortest time from a leaf"
+    echo "edge to the state change it loads. A run is accepted only where lead is positive and chop stays"
+    echo "on its side of vdd/2 through both holds. The margins are chop's distance from vdd/2 in each hold,"
+    echo "the dips are the largest excursion of chop and of the multiplexer's output from the held level,"
+    echo "and the delays run from the leaf to chop while chopping."
     echo
     echo "corner    lead_ns  holdA_v  holdB_v  chop_mV   mux_mV  rise_ns  fall_ns"
     printf "%s\n" "${rows[@]}"

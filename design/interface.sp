@@ -1,8 +1,8 @@
 hoyden-gap chop_seq's port cells as transistors, the sequencer's state from sources
 .param period=5u edge=100p clk_to_q=600p
 
-* mode times: chopping, hold A from the rising edge at 27.5 us, hold B from the falling
-* edge at 55 us, chopping again from the rising edge at 82.5 us
+* mode times, which the measures below repeat: chopping, hold A from the rising edge at
+* 27.5 us, hold B from the falling edge at 55 us, chopping again from the rising edge at 82.5 us
 .param hold_a=27.5u hold_b=55u chop_again=82.5u
 
 * input pins through the bench's source impedance
@@ -40,35 +40,49 @@ Xoutput5 net5 0 0 vdd vdd chop sky130_fd_sc_hd__clkdlybuf4s15_1
 Xload_p chop_n chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xload_n chop_n chop 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.tran 10p 100u 0 2n
-
-* no dip through vdd/2 across the clk edges of either hold
-.meas tran chop_hold_a_min_v min v(chop) from={hold_a+0.5u} to={hold_b-0.5u}
-.meas tran chop_hold_b_max_v max v(chop) from={hold_b+0.5u} to={chop_again-0.5u}
-.meas tran mux_hold_a_min_v min v(net5) from={hold_a+0.5u} to={hold_b-0.5u}
-.meas tran mux_hold_b_max_v max v(net5) from={hold_b+0.5u} to={chop_again-0.5u}
-
-* each state change against the leaf edge that loads it
-.meas tran leaf_a when v(leaf)={vdd/2} rise=1 td={hold_a-1u}
-.meas tran low_a when v(low_level)={vdd/2} rise=1 td={hold_a-1u}
-.meas tran leaf_b when v(leaf)={vdd/2} rise=1 td={hold_b-period/2-1u}
-.meas tran low_b when v(low_level)={vdd/2} fall=1 td={hold_b-period/2-1u}
-.meas tran leaf_c when v(leaf)={vdd/2} fall=1 td={hold_b-1u}
-.meas tran high_c when v(high_level)={vdd/2} fall=1 td={hold_b-1u}
-.meas tran leaf_d when v(leaf)={vdd/2} fall=1 td={chop_again-period/2-1u}
-.meas tran high_d when v(high_level)={vdd/2} rise=1 td={chop_again-period/2-1u}
-
-* the multiplexer and output cell from the leaf while chopping
-.meas tran chop_rise_delay trig v(leaf) val={vdd/2} rise=2 targ v(chop) val={vdd/2} rise=2
-.meas tran chop_fall_delay trig v(leaf) val={vdd/2} fall=2 targ v(chop) val={vdd/2} fall=2
-
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(leaf) v(low_level) v(high_level) v(net5) v(chop)
-run
+tran 10p 100u 0 2n
 let supply = vecmax(v(vdd))
+let half = supply/2
 echo "vdd_v = $&supply"
+
+* no dip through vdd/2 across the clk edges of either hold
+meas tran chop_hold_a_min_v min v(chop) from=28u to=54.5u
+meas tran chop_hold_b_max_v max v(chop) from=55.5u to=82u
+meas tran mux_hold_a_min_v min v(net5) from=28u to=54.5u
+meas tran mux_hold_b_max_v max v(net5) from=55.5u to=82u
+
+* each state change against the leaf edge that loads it
+meas tran leaf_a when v(leaf)=$&half rise=1 td=26.5u
+meas tran low_a when v(low_level)=$&half rise=1 td=26.5u
+meas tran leaf_b when v(leaf)=$&half rise=1 td=51.5u
+meas tran low_b when v(low_level)=$&half fall=1 td=51.5u
+meas tran leaf_c when v(leaf)=$&half fall=1 td=54u
+meas tran high_c when v(high_level)=$&half fall=1 td=54u
+meas tran leaf_d when v(leaf)=$&half fall=1 td=79u
+meas tran high_d when v(high_level)=$&half rise=1 td=79u
+
+* the multiplexer and output cell from the leaf while chopping
+meas tran chop_rise_delay trig v(leaf) val=$&half rise=2 targ v(chop) val=$&half rise=2
+meas tran chop_fall_delay trig v(leaf) val=$&half fall=2 targ v(chop) val=$&half fall=2
+
+echo "chop_hold_a_min_v = $&chop_hold_a_min_v"
+echo "chop_hold_b_max_v = $&chop_hold_b_max_v"
+echo "mux_hold_a_min_v = $&mux_hold_a_min_v"
+echo "mux_hold_b_max_v = $&mux_hold_b_max_v"
+echo "leaf_a = $&leaf_a"
+echo "low_a = $&low_a"
+echo "leaf_b = $&leaf_b"
+echo "low_b = $&low_b"
+echo "leaf_c = $&leaf_c"
+echo "high_c = $&high_c"
+echo "leaf_d = $&leaf_d"
+echo "high_d = $&high_d"
+echo "chop_rise_delay = $&chop_rise_delay"
+echo "chop_fall_delay = $&chop_fall_delay"
 wrdata interface.txt v(clk) v(leaf) v(low_level) v(high_level) v(net5) v(chop)
 .endc
 .end

@@ -21,4 +21,4 @@ $(COSIM): cells/chop_seq_inner.v
 	iverilog -g2012 -DFUNCTIONAL "-DUNIT_DELAY=#1" -s chop_seq_inner -o $@ $< $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 # every target that runs a bench on hoyden_gap
-typ signoff datasheet model design-bench-cpu: $(COSIM)
+typ signoff datasheet model design-bench-cpu build/datasheet/startup.run: $(COSIM)

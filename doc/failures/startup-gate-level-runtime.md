@@ -9,14 +9,21 @@ The startup bench was moved to hoyden_gap, with chop_seq's routed netlist (107 s
 | tt, 1 us and 100 us ramps | finished after about 27 minutes of CPU each; Vref 0.60016 V, but chop stayed high for the whole 2 ms and ready never rose, so no settling time |
 | ss_cold, both ramps | stopped by signoff's 30-minute limit |
 
-The same 2 ms with bgr_top alone takes 89 s at ss_cold (design/results/bench_cpu.txt).
+The same 2 ms with bgr_top alone took 89 s at ss_cold.
 
 ## Cause
 
-Not all of it is found. The time is the gates' device evaluations. A 400 us run of the same deck without the extraction took 240 s of analysis for 9,369 timepoints, 26 ms a point. Once chopping, the clock's edges through the clock tree and 24 flip-flops need about 130 timepoints a period. In the four parallel runs above, with the extraction, a point took about 80 ms. Those runs already had a 500 ns maximum step and a clock tree without its dummy load and with clkbuf_2 buffers (8 % fewer transistors). `.option bypass=1` cut the analysis of a 250 us run by 18 % with Vref within 60 uV, which is far from enough.
-
-chop_seq's netlist alone, with the kit's cell SPICE, chopped as intended after its wait in a 150 us run. In the whole part it never left phase A, and the netlist with the smaller clock tree stalled at the first clock edge when run alone. Neither was traced to its cause.
+The stall is the simulator's, not the design's. The kit's flip-flops simulated as transistors in ngspice change state before their clock. With the bench's tolerances the steps after a clock edge are 0.7 to 2.4 ns, so the whole path from clk through the clock tree into a flip-flop switches inside one step. Registers then flip before their clock leaf moves, twice in one edge or on the wrong edge, and the counters skip or stall. Each tighter setting (chgtol, gear, cshunt) gave another wrong count. The time itself is the device evaluations of the 1,472 transistors, about 26 ms a timepoint without the extraction and 80 ms with it.
 
 ## Fix
 
-None yet for the gates. The startup bench runs bgr_top with the bench's clock again, so the function and startup rows are judged as before and the sequencer is judged in Icarus on its RTL and its flow netlist (the logic bench). The flow keeps its stock clock tree, whose netlist is the one that ran in ngspice. hoyden_gap.spice is generated and committed, and the hoyden_gap item stays in signoff/pending.
+The start-up bench runs hoyden_gap with chop_seq's logic in Icarus inside the ngspice run (XSPICE d_cosim). flow/gate_spice.py splits the routed netlist at the port buffers the flow placed. The two clkbuf_8 on clk, the four clkdlybuf4s15_1 on rst_n, chop_en, phase and bias_ok, and the clkdlybuf4s15_1 that drive chop and ready stay kit transistors, extracted from the kit's layout. The cells between them are written as cells/chop_seq_inner.v, which the Makefile compiles with the kit's cell Verilog into build/cosim. An adc_bridge at vdd/2 of the corner's supply feeds the logic, and a dac_bridge with 100 ps edges drives the output buffers, so bgr_clkgen sees a real gate's edge at chop.
+
+The first co-simulated run took 1,120 s of CPU at ss_cold, which has a note of its own (Co-simulated start-up). With the port cells bypassed while idle and a 500 ns maximum step, one ss_cold run takes 830 s of CPU on the shared machine (`signoff sim signoff/bandgap.toml startup --corner ss_cold --samples 0 -j 2`, both ramps in 1,663 s). The part starts and chops at ss_cold:
+
+| Ramp | bias_ok | chop's first fall | ready | Vref at 2 ms | Vref at ready against 2 ms | Settling to 1 % |
+|---|---|---|---|---|---|---|
+| 1 us | 52.3 us | 145.0 us | 1337.5 us | 0.59948 V | +0.005 mV | 358 us |
+| 100 us | 141.0 us | 235.0 us | 1427.5 us | 0.59948 V | −0.002 mV | 412 us |
+
+The port cells alone run as transistors for 20 clk periods in design/interface.sp (`make design-interface`), where chop shows no dip through vdd/2 in either hold (design/results/interface.txt).
