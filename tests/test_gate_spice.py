@@ -2,11 +2,8 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -91,21 +88,35 @@ def test_inner_verilog(cases, tmp_path):
     assert not any("input1" in line or "output5" in line or "fill_2" in line for line in lines)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
-def test_inner_verilog_compiles(cases, tmp_path):
-    _, _, _ = convert(cases / "gate_netlist.v", tmp_path)
+def compiled_ports(verilog, tmp_path):
+    """Directions and names of the compiled top module's ports, in the order Icarus gives them to d_cosim."""
     models = KIT / "verilog"
+    compiled = tmp_path / "inner.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "chop_seq_inner",
-                             "-o", str(tmp_path / "inner.vvp"), str(tmp_path / "chop_seq_inner.v"),
-                             str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")],
-                            capture_output=True, text=True)
+                             "-o", str(compiled), str(verilog), str(models / "primitives.v"),
+                             str(models / "sky130_fd_sc_hd.v")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+    ports = []
+    for line in compiled.read_text().splitlines():
+        match = re.match(r'\s*\.port_info (\d+) /(INPUT|OUTPUT) 1 "(\w+)";', line)
+        if match and int(match[1]) == len(ports):
+            ports.append((match[2], match[3]))
+        elif ports:
+            break
+    return ports
 
 
-def test_committed_vectors_match_committed_module():
-    text = (ROOT / "cells/hoyden_gap.spice").read_text()
+def test_vectors_follow_compiled_ports(cases, tmp_path):
+    _, text, _ = convert(cases / "gate_netlist.v", tmp_path)
     inputs, outputs = vectors(text)
-    assert module_ports((ROOT / "cells/chop_seq_inner.v").read_text()) == inputs + outputs
+    expected = [("INPUT", name) for name in inputs] + [("OUTPUT", name) for name in outputs]
+    assert compiled_ports(tmp_path / "chop_seq_inner.v", tmp_path) == expected
+
+
+def test_committed_vectors_follow_compiled_ports(tmp_path):
+    inputs, outputs = vectors((ROOT / "cells/hoyden_gap.spice").read_text())
+    expected = [("INPUT", name) for name in inputs] + [("OUTPUT", name) for name in outputs]
+    assert compiled_ports(ROOT / "cells/chop_seq_inner.v", tmp_path) == expected
 
 
 def test_cells_without_devices_are_counted(cases, tmp_path):
