@@ -21,7 +21,8 @@ INPUTS = PORTS[:5]
 OUTPUTS = PORTS[5:]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
-# bridge timing
+# The bridges' default 1 ns delays would sit on every clk edge, so the inputs pass within 1 ps
+# and the output buffers are driven with 100 ps edges.
 ADC_DELAY = "1e-12"
 DAC_EDGE = "100e-12"
 
