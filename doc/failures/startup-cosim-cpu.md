@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first start-up run on hoyden_gap with chop_seq's logic in Icarus took 1,120 s of CPU for the 1 us ramp at ss_cold, against 89 s for the same 2 ms of bgr_top with the bench's clock. It finished inside signoff's 30-minute limit, but far from the aim of about twice the bench clock.
+The first start-up run on hoyden_gap with chop_seq's logic in Icarus took 1,120 s of CPU for the 1 us ramp at ss_cold, against 89 s recorded earlier for the same 2 ms of bgr_top with the bench's clock. It finished inside signoff's 30-minute limit, but far from the aim of about twice the bench clock.
 
 ## Cause
 
@@ -23,4 +23,4 @@ The unit delay, the bridge edges and trtol change nothing, so the steps are not 
 
 ## Fix
 
-The startup bench sets `.option bypass=1` and a 500 ns maximum step, and keeps every port cell as a transistor. One ss_cold run then takes 830 s of CPU on the shared machine, and the bench's time limit is 60 minutes. That is still several times the bench clock's cost, so the CPU aim stays open in signoff/pending.
+The startup bench sets `.option bypass=1` and a 500 ns maximum step, and keeps every port cell as a transistor. The port cells also moved from the kit's schematic to its extracted layout. Against the first run (1 us ramp at ss_cold), Vref at 2 ms moved from 0.59946 to 0.59948 V, bias_ok from 52.31 to 52.28 us and the settling time from 358.5 to 358.4 us, while chop's first fall and ready's rise did not move. One ss_cold run then takes 830 s of CPU. On the same machine on the same day, bgr_top with the bench's clock took 231 s for the 100 us ramp at ss_cold (`signoff sim` of the previous startup deck), so the co-simulated run costs 3.6 times as much, against an aim of about 2. The bench's time limit is 60 minutes, about four times the wall time of one run, and the CPU aim stays open in signoff/pending.
