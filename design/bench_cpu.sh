@@ -20,9 +20,7 @@ for bench in op drift psrr loop nocgen tran startup; do
 done
 
 {
-    echo "Written by design/bench_cpu.sh"
-    echo
-    echo "on commit $commit"
+    echo "Written by design/bench_cpu.sh on commit $commit"
     echo
     echo "CPU time (user + system) of signoff sim for each bench at ss_cold with one core, which"
     echo "includes ngspice, Icarus inside it, the post script and signoff's own work. nocgen and"

@@ -23,4 +23,4 @@ The unit delay, the bridge edges and trtol change nothing, so the steps are not 
 
 ## Fix
 
-The startup bench sets `.option bypass=1` and a 500 ns maximum step, and keeps every port cell as a transistor. The port cells also moved from the kit's schematic to its extracted layout. Against the first run (1 us ramp at ss_cold), Vref at 2 ms moved from 0.59946 to 0.59948 V, bias_ok from 52.31 to 52.28 us and the settling time from 358.5 to 358.4 us, while chop's first fall and ready's rise did not move. One ss_cold run then takes 830 s of CPU. On the same machine on the same day, bgr_top with the bench's clock took 231 s for the 100 us ramp at ss_cold (`signoff sim` of the previous startup deck), so the co-simulated run costs 3.6 times as much, against an aim of about 2. The bench's time limit is 60 minutes, about four times the wall time of one run, and the CPU aim stays open in signoff/pending.
+The startup bench sets `.option bypass=1` and a 500 ns maximum step, and keeps every port cell as a transistor. The port cells also moved from the kit's schematic to its extracted layout. Against the first run (1 us ramp at ss_cold), Vref at 2 ms moved from 0.59946 to 0.59948 V, bias_ok from 52.31 to 52.28 us and the settling time from 358.5 to 358.4 us, while chop's first fall and ready's rise did not move. One ss_cold run then takes 608 s of CPU in design/results/bench_cpu.txt (`make design-bench-cpu` on commit 40daaee), and took 831 s in an earlier timing beside more work. On the same machine on the same day, bgr_top with the bench's clock took 231 s for the 100 us ramp at ss_cold (`signoff sim` of the previous startup deck), so the co-simulated run costs 2.6 to 3.6 times as much, against an aim of about 2. The bench's time limit is 60 minutes, about four times the wall time of one run, and the CPU aim stays open in signoff/pending.
