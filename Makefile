@@ -10,7 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
 .PHONY: venv typ check test signoff layout core corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-gap-step clean
+	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-gap-step \
+	design-interface clean
 
 venv: $(VENV)/.done
 
@@ -109,8 +110,12 @@ design-plant-ripple: venv
 design-gap-step: venv layout
 	bash design/gap_step.sh
 
+design-interface: venv
+	bash design/interface.sh
+
 design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom \
-	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-gap-step
+	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-gap-step \
+	design-interface
 
 clean:
 	rm -rf build
