@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
 .PHONY: venv typ check test signoff layout core corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple clean
+	design-mirror-offset design-headroom design-sigma design-psrr-paths design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple clean
 
 venv: $(VENV)/.done
 
@@ -79,6 +79,12 @@ design-mirror-offset:
 design-headroom:
 	bash design/headroom.sh
 
+design-sigma: venv
+	$(PYTHON) design/sigma_contributions.py --jobs $(JOBS)
+
+design-psrr-paths:
+	bash design/psrr_paths.sh
+
 design-startup-held:
 	bash design/startup_held.sh
 
@@ -106,7 +112,7 @@ design-filter: venv
 design-plant-ripple: venv
 	$(PYTHON) design/plant_ripple.py
 
-design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom \
+design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom design-sigma design-psrr-paths \
 	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple
 
 clean:
