@@ -2,9 +2,11 @@
 """Types out cells/bgr_res.spice, the core's unit-resistor array."""
 import sys
 
-UNIT = "sky130_fd_pr__res_high_po w=1.41 l=170"
+# 2.85 um wide: at 1.41 um the tap units of R1a and R1b were the largest terms of sigma
+# once the mirror had grown (design/results/sigma_contributions.txt)
+UNIT = "sky130_fd_pr__res_high_po w=2.85 l=345"
 # R3 units are 2.7 % short to set 0.600 V with whole-unit R1/R0 ratios
-R3_UNIT = "sky130_fd_pr__res_high_po w=1.41 l=165.5"
+R3_UNIT = "sky130_fd_pr__res_high_po w=2.85 l=335.8"
 R1_UNITS = 10
 # taps at 0.9 of R1: at fs, 85 C the pair's source sits only 70 mV above the load's
 # Vgs with taps at 0.8, and the extra 58 mV at the gates keeps 54 mV of Vds - Vdsat

@@ -1,6 +1,6 @@
 # bgr_res: the core's res_high_po units in one matched row
 
-set pitch 1.89
+set pitch 3.33
 set ring_gap 1.0
 set track_pitch 1.0
 
@@ -40,8 +40,8 @@ proc cut {layer x y half} {
 }
 
 # unit cells
-set long_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 170 guard 0]
-set short_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 165.5 guard 0]
+set long_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 w 2.85 l 345 guard 0]
+set short_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 w 2.85 l 335.8 guard 0]
 
 cellname create bgr_res
 load bgr_res
