@@ -28,6 +28,14 @@ Vclamp vclamp 0 {filter_start}
 Vclamp_gate clamp_gate 0 PWL(0 {clamp} 45u {clamp} 45.01u 0)
 .model clamp_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
+* filter middle clamp for the first two periods of every chopped run
+* vr starts from static phase B and averages up to 12 mV low over its first period on
+* wide-split samples; free, the middle node took that in and handed it back to vr and vref
+* over the filter's slow pole. The release falls mid-phase, where the node's triangle
+* crosses its mean.
+Smid xdut.xfilter.mid vclamp mid_gate 0 clamp_switch
+Vmid_gate mid_gate 0 PWL(0 {chopping} 11.25u {chopping} 11.26u 0)
+
 .option reltol=1e-4 itl1=500 itl2=500
 .include benches/static_start.inc
 .ic v(xdut.xfilter.mid)={filter_start} v(vref)={filter_start}
@@ -61,6 +69,15 @@ echo "vdd_v = $&supply"
 alterparam chopping=1
 alterparam powerup=0
 alterparam filter_start = $vref_static
+reset
+save v(xdut.vr)
+tran 10n 50u 0 20n
+meas tran vr_chopped avg v(xdut.vr) from=25u to=50u
+
+* once more from that mean
+* The filter draws current from vr while its preset is off vr's mean, which takes the first
+* estimate 0.4 mV off on a sample whose chopped mean sits 4 mV from its static mean.
+alterparam filter_start = $&vr_chopped
 reset
 save v(xdut.vr)
 tran 10n 50u 0 20n

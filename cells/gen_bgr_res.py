@@ -2,8 +2,8 @@
 """Types out cells/bgr_res.spice, the core's unit-resistor array."""
 import sys
 
-# 2.85 um wide: at 1.41 um the tap units of R1a and R1b were the largest terms of sigma
-# once the mirror had grown (design/results/sigma_contributions.txt)
+# 2.85 um units, four times the area of 1.41 um ones at the same resistance: at 1.41 um
+# R1a, R1b, R0 and R3 held 40 % of sigma's variance (design/results/sigma_contributions.txt)
 UNIT = "sky130_fd_pr__res_high_po w=2.85 l=345"
 # R3 units are 2.7 % short to set 0.600 V with whole-unit R1/R0 ratios
 R3_UNIT = "sky130_fd_pr__res_high_po w=2.85 l=335.8"

@@ -25,7 +25,7 @@ let current_r = abs(@m.xdut.xcore.xmirror.xmr1.msky130_fd_pr__pfet_01v8_lvt[id])
 let resistance_a = drop_a / current_a
 let resistance_r = drop_r / current_r
 let vsd_a = v(xdut.xcore.xmirror.sa) - v(xdut.xcore.xmirror.ma)
-let vsd_r = v(xdut.xcore.xmirror.sr) - v(xdut.xcore.xmirror.mr)
+let vsd_r = v(xdut.xcore.xmirror.sr) - v(xdut.vr)
 echo "point vsd_a_v $&vsd_a"
 echo "point vsd_r_v $&vsd_r"
 echo "point vref_v $&v(vref)"
