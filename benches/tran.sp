@@ -29,9 +29,9 @@ Vclamp_gate clamp_gate 0 PWL(0 {clamp} 45u {clamp} 45.01u 0)
 .model clamp_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 * filter middle clamp for the first two periods of every chopped run
-* vr starts from static phase B and averages up to 12 mV low over its first period on
-* wide-split samples; free, the middle node took that in and handed it back to vr and vref
-* over the filter's slow pole. The release falls mid-phase, where the node's triangle
+* Started from static phase B, vr averages up to 12 mV off its chopped mean over the first
+* period on wide-split samples. A free middle node took that in and handed it back to vr and
+* vref over the filter's slow pole. The release falls mid-phase, where the node's triangle
 * crosses its mean.
 Smid xdut.xfilter.mid vclamp mid_gate 0 clamp_switch
 Vmid_gate mid_gate 0 PWL(0 {chopping} 11.25u {chopping} 11.26u 0)

@@ -58,7 +58,7 @@ for crossing in crossings:
         values[columns[-1]] = found
 
 lines = [
-    "Written by design/psrr_paths.sh (make design-psrr-paths)",
+    "Written by design/psrr_paths.sh (make design-psrr-paths), with design/psrr_paths_notes.txt",
     "",
     "The psrr bench's circuit in each static phase (schematic, typical resistors and",
     "capacitors, ngspice 45, .ac at 1 Hz with 1 V at vdd, from the static start), with the",
@@ -72,3 +72,4 @@ for key, label, form in rows:
 out.write_text("\n".join(lines) + "\n")
 print("\n".join(lines))
 PY
+{ echo; cat "$design/psrr_paths_notes.txt"; } >> "$out"
