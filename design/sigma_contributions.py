@@ -104,6 +104,16 @@ def summarize(table, every):
     return sigma, total, root_sum, 1e3 * float(np.sqrt(np.mean(residual ** 2)))
 
 
+def cells_commit():
+    """The commit whose cells ran, with a mark where cells/ differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "cells", "layout"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if head.returncode or changed.returncode:
+        raise SystemExit("sigma_contributions: git could not name the commit of the cells")
+    return head.stdout.strip() + (" with uncommitted changes to cells/ or layout/" if changed.stdout.strip() else "")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=30)
@@ -115,6 +125,7 @@ def main():
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
+    commit = cells_commit()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
 
@@ -141,6 +152,7 @@ def main():
         "nothing else). The samples are the sign-off's own seeds, so each group's run draws the",
         "same numbers for its devices as the all-device run. Every cell is simulated from its",
         "schematic. The figure is op's vref_v, the mean of the two static phases, at tt.",
+        f"Cells and layouts of commit {commit}.",
         "",
         "group                          devices  sigma mV  share of variance",
     ]
