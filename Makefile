@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
 .PHONY: venv typ check test signoff layout core corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-sigma design-psrr-paths design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple clean
+	design-mirror-offset design-headroom design-sigma design-psrr-paths design-tran-wide-split design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple clean
 
 venv: $(VENV)/.done
 
@@ -85,6 +85,9 @@ design-sigma: venv
 design-psrr-paths:
 	bash design/psrr_paths.sh
 
+design-tran-wide-split: venv
+	bash design/tran_wide_split.sh
+
 design-startup-held:
 	bash design/startup_held.sh
 
@@ -112,7 +115,7 @@ design-filter: venv
 design-plant-ripple: venv
 	$(PYTHON) design/plant_ripple.py
 
-design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom design-sigma design-psrr-paths \
+design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom design-sigma design-psrr-paths design-tran-wide-split \
 	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple
 
 clean:

@@ -28,6 +28,8 @@ def main():
     parser.add_argument("--result", help="default design/results/mc_seedN.txt")
     parser.add_argument("--schematic", action="store_true", help="the drawn cells' schematics, not their extraction")
     parser.add_argument("--op-only", action="store_true", help="static phases only, no chopped run")
+    parser.add_argument("--reuse", action="store_true",
+                        help="tabulate the runs already in build/ without running; an unfinished tran run is listed as not run")
     args = parser.parse_args()
     out = ROOT / "build" / f"mc_seed{args.seed}{'_schematic' if args.schematic else ''}"
     benches = ["op"] if args.op_only else ["op", "tran"]
@@ -40,8 +42,11 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
     out.parent.mkdir(parents=True, exist_ok=True)
-    with open(out.parent / f"mc_seed{args.seed}.log", "w") as log:
-        code = subprocess.call(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if args.reuse:
+        code = "not run, runs reused"
+    else:
+        with open(out.parent / f"mc_seed{args.seed}.log", "w") as log:
+            code = subprocess.call(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -49,14 +54,18 @@ def main():
                      key=lambda name: int(name.rsplit("_", 1)[1]))
     if len(samples) != args.samples:
         raise SystemExit(f"mc: {len(samples)} op runs for {args.samples} samples; see {out}")
-    rows, missing = [], []
+    rows, missing, not_run = [], [], []
     for name in samples:
         op = figures(out / "spec/op" / name)
-        tran = figures(out / "spec/tran" / name)
+        # post.log is written once ngspice has finished, so a run without it never ended
+        finished = args.op_only or (out / "spec/tran" / name / "post.log").exists()
+        if not finished:
+            not_run.append(name.rsplit("_", 1)[1])
+        tran = figures(out / "spec/tran" / name) if finished and not args.op_only else {}
         row = {"sample": name.rsplit("_", 1)[1], "vref_a": op.get("vref_a_v"), "vref_b": op.get("vref_b_v"),
                "mean": op.get("vref_v"), "chopped": tran.get("vref_v"), "ripple": tran.get("ripple_uvpp"),
                "chop_error": tran.get("chop_error_mv"), "vr_vref": tran.get("vr_vref_mv")}
-        for key in ("mean",) if args.op_only else ("mean", "chopped", "ripple"):
+        for key in ("mean",) if args.op_only or not finished else ("mean", "chopped", "ripple"):
             if row[key] is None:
                 missing.append(f"sample {row['sample']}: no {key}"
                                + (f" (vr and vref differ by {row['vr_vref']:.3f} mV)" if row["vr_vref"] else ""))
@@ -107,10 +116,14 @@ def main():
         lines.append(f"worst mean, farthest from the average: {means[index]['mean']:.6f} V at sample "
                      f"{means[index]['sample']}")
     lines += ["", "Samples without a figure"] + (missing or ["none"])
-    lines += ["", f"CPU {cpu:.0f} s, wall {time.time() - start:.0f} s, signoff sim exit {code}"]
+    if not_run:
+        lines += ["", f"tran did not finish on {len(not_run)} of {len(samples)} samples (the run was stopped): "
+                  + " ".join(not_run)]
+    lines += ["", "runs reused from build/, CPU not measured" if args.reuse else
+              f"CPU {cpu:.0f} s, wall {time.time() - start:.0f} s, signoff sim exit {code}"]
     result.write_text("\n".join(lines) + "\n")
     print("\n".join(lines[-14:]))
-    return 0 if code == 0 and not missing else 1
+    return 0 if code in (0, "not run, runs reused") and not missing and not not_run else 1
 
 
 if __name__ == "__main__":
