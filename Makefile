@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/bandgap.toml
 
 .PHONY: venv typ check test signoff layout core corners mc design-runs design-delay-cell design-amp design-clkgen \
-	design-mirror-offset design-headroom design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-gap-step \
+	design-mirror-offset design-headroom design-sigma design-psrr-paths design-tran-wide-split design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-gap-step \
 	design-interface clean
 
 venv: $(VENV)/.done
@@ -80,6 +80,15 @@ design-mirror-offset:
 design-headroom:
 	bash design/headroom.sh
 
+design-sigma: venv
+	$(PYTHON) design/sigma_contributions.py --jobs $(JOBS)
+
+design-psrr-paths:
+	bash design/psrr_paths.sh
+
+design-tran-wide-split: venv
+	bash design/tran_wide_split.sh
+
 design-startup-held:
 	bash design/startup_held.sh
 
@@ -113,7 +122,7 @@ design-gap-step: venv layout
 design-interface: venv
 	bash design/interface.sh
 
-design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom \
+design-runs: design-delay-cell design-amp design-clkgen design-mirror-offset design-headroom design-sigma design-psrr-paths design-tran-wide-split \
 	design-startup-held design-startup-phases design-chop-gaps design-bench-cpu design-duty design-crossings design-ripple-mismatch design-filter design-plant-ripple design-gap-step \
 	design-interface
 
