@@ -31,7 +31,9 @@ def bench_runs(path):
         for item in match["figures"].split(", "):
             name, _, value = item.partition("=")
             try:
-                figures[name.strip()] = float(value)
+                # signoff sim prints a figure that a run printed more than once as its range, low..high
+                figures[name.strip()] = tuple(float(part) for part in value.split("..")) if ".." in value \
+                    else float(value)
             except ValueError:
                 raise MeasureError(f"{path}: unreadable figure {item!r}") from None
         runs.append((match["bench"], match["at"].strip(), figures))
@@ -65,6 +67,9 @@ def pick(runs, name, path, bench=None):
               if name in figures and bench in (None, run_bench)]
     if not values:
         raise MeasureError(f"{path}: no {name}")
+    for at, value in values:
+        if isinstance(value, tuple):
+            raise MeasureError(f"{path}: {name} was printed more than once ({value[0]:g} to {value[-1]:g})")
     return values
 
 
@@ -76,7 +81,8 @@ def typ(tran_log, startup_log):
         for at, value in pick(runs, name, tran_log):
             rows.append((label, at, value, unit, netlist))
     runs, netlist = bench_runs(startup_log)
-    for label, name, unit in (("Vref after start-up", "vref_v", "V"), ("Start-up settling to 1 %", "settle_us", "us")):
+    for label, name, unit in (("Vref after start-up", "vref_v", "V"), ("Start-up settling to 1 %", "settle_us", "us"),
+                              ("chop's first fall", "chop_fall_us", "us"), ("ready", "ready_us", "us")):
         for at, value in pick(runs, name, startup_log):
             rows.append((label, at, value, unit, netlist))
 

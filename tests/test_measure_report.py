@@ -16,6 +16,22 @@ def test_typ_lists_each_figure_with_its_netlist(cases):
     assert any(line.startswith("Vref, chopping") and "0.60041" in line and line.endswith("schematic") for line in lines)
     assert any("tramp=0.0001" in line and "338.87" in line for line in lines)
     assert sum("Start-up settling" in line for line in lines) == 2
+    assert any(line.startswith("ready") and "tramp=0.0001" in line and "1407.5" in line for line in lines)
+    assert any(line.startswith("chop's first fall") and "tramp=1e-06" in line and "140.01" in line for line in lines)
+
+
+def test_typ_needed_figure_printed_twice_fails(cases, tmp_path):
+    twice = tmp_path / "tran.log"
+    twice.write_text((cases / "typ.tran.log").read_text().replace("idd_ua=21.085", "idd_ua=21.085..21.09"))
+    returncode, stdout, stderr = report(twice, cases / "typ.startup.log")
+    assert returncode == 1 and stdout == "" and "more than once" in stderr
+
+
+def test_typ_garbled_range(cases, tmp_path):
+    garbled = tmp_path / "tran.log"
+    garbled.write_text((cases / "typ.tran.log").read_text().replace("0.60016..0.60018", "0.60016..x"))
+    returncode, stdout, stderr = report(garbled, cases / "typ.startup.log")
+    assert returncode == 1 and stdout == "" and "unreadable" in stderr
 
 
 def test_typ_missing_log(cases, tmp_path):
