@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan found fourteen faults (R1 to R14), and a second reading of the plan added four cases (S1 to S4). The review of the first landing added L1 to L7, and the review of the work orders for the corners, the drawn core, the model and the logic added W1 to W5. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. The last column says what that test has shown so far and names the run. Rows that are still open are listed in signoff/pending.
+The design review of the plan found fourteen faults (R1 to R14), and a second reading of the plan added four cases (S1 to S4). The review of the first landing added L1 to L7, and the review of the work orders for the corners, the drawn core, the model and the logic added W1 to W5. The review of the second and third landings added T1 to T10, of which T1 to T4, T9 and T10 are taken here, with N3 from the review of the plan beyond the specification and O3 to O5 from the review of the work orders beyond it. Each row gives the failing case, its severity, the fix taken into the design and the test or run that covers it. The last column says what that test has shown so far and names the run. Rows that are still open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,63 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - make check builds the flow and the gate netlist before signoff run. The logic bench reads its own fixed parameter file (tests/cases/logic_model.params). A [[rebuilt]] entry compares the committed cells/hoyden_gap.spice with the one just built, and the model bench prints its error under as_printed.
      - .ci/run on a clean clone
      - Done. .ci/run on a clean clone of aad050b built the flow and the gate netlist, and the rebuilt check found it equal to the committed one (built on 2 cores, rebuilt on 8). The logic and flow rows were met there. The kit's gates carry no junction areas in their SPICE, but no sign-off bench simulates them yet, because the start-up bench still runs bgr_top (doc/failures/startup-gate-level-runtime.md).
+   * - T1
+     - The kit's flip-flops simulated as transistors in ngspice change state before their clock edge, so the gate-level start-up stalled and the sequencer never ran with the analog.
+     - blocks the sequencer's row in the whole part
+     - hoyden_gap keeps the flow's port buffers as kit transistors and runs the logic between them in Icarus through XSPICE d_cosim (cells/chop_seq_inner.v, compiled by make cosim); the start-up bench runs hoyden_gap with rst_n, chop_en and phase through 5 kohm.
+     - startup at tt, ss_cold and ff_hot with both ramps; the interface run (make design-interface)
+     - Run, met. On hoyden_gap the part starts and chops at every corner and ramp, ready rises 1327 to 1428 us after the ramp and Vref at that rise is within 0.008 mV of its final value (the sign-off run of 3922a62). The interface cells as transistors keep chop at least 0.81 V from vdd/2 through both holds (design/results/interface.txt). The bench's CPU is about 2.6 times the bench clock's, listed in signoff/pending. nocgen's gap at ff_hot and 1.62 V moves by 0.4 ns with the maximum step halved and quartered (design/results/gap_step.txt).
+   * - T2
+     - The model was compared where it had been fitted, so a constant 0.600 V passed its row at every corner.
+     - binding row cannot fail on a wrong model
+     - The static phases are fitted at -40, 27 and 85 C and the supply at 1.62 and 1.98 V; the model bench compares the model at -10 and 55 C and at the other supply (1.7 V at tt), and prints a constant's error at the same points.
+     - model bench at the three corners; the project's row model_against_constant
+     - Run, met. Worst model error 0.038, 0.231 and 0.258 mV against a constant's 0.515, 1.115 and 1.382 mV at tt, ss_cold and ff_hot, in the sign-off run of 3922a62 and in make model on the same circuit (design/results/model.txt).
+   * - T3
+     - On mismatch the model's named terms explained 62 % of the variance, the yield draws lost their correlation, and no transistor drift over mismatch existed.
+     - the yield record was checked against nothing
+     - Eight named terms (phase split, Q8 against Q1 as a PTAT share, the amplifier offset left by chopping, output leg against A and B, R3/R0, R3/R1, R1a against R1b, the R1 tap fractions) drawn with the samples' covariance; a drift run on 30 mismatch samples.
+     - make model (design/results/model_yield.txt)
+     - Run, partly met. The terms explain 97 % of the samples' variance, and the drawn sigma of 1.288 mV lies within the 95 % interval of the samples' 1.330 mV (1.059 to 1.788 mV). The drift means agree (20.96 against 21.58 ppm/C), but the draws' drift sigma of 1.63 ppm/C lies below the transistors' interval of 2.81 to 4.75 ppm/C, listed in signoff/pending as model-drift-spread.
+   * - T4
+     - The model's block decks carried typed-in clock timing, a supply term from one supply, and one bias_ok threshold in place of two.
+     - model wrong at the extreme corners
+     - The chopped block is bgr_top with bgr_clkgen from an ideal clk at the corner; the supply term comes from both supplies; both thresholds are kept.
+     - model bench at the three corners
+     - Run. bias_ok's on and off thresholds differ at ss_cold and ff_hot (1.44/1.48 V and 1.31/0.94 V, design/results/model.txt).
+   * - T9
+     - The stretch sigma was missed on the sign-off's 30 samples (1.526 mV), and no contribution table existed.
+     - stretch row missed
+     - A contribution table by device group; the mirror's gates could not grow (vg's capacitance cost phase margin and chopping on wide-split samples), so the resistors, 40 % of the variance, moved to 2.85 um units of four times the area, in bgr_res (redrawn) and the mirror's degeneration.
+     - make design-sigma; op on the 30 sign-off samples; make mc SEED=7
+     - Run, met. Mirror leg R 0.689 mV, legs A and B 0.568 mV, R1b 0.531, R1a 0.500, BJT ratio 0.408 mV (design/results/sigma_contributions.txt, before the change). After it, 1.070 mV on the 30 sign-off samples and 1.099 mV on 100 seed-7 samples against the 1.35 mV aim (design/results/mc_seed7.txt).
+   * - T10
+     - PSRR at fs, 1.62 V, -40 C kept 1.3 dB of margin, and two of 100 seed-7 samples gave no tran figure.
+     - thin margin; a bench that can fail on a legal part
+     - tran holds the filter's middle node for its first 11.25 us and estimates the chopped mean twice before the measured run. For PSRR, three attempts were made and none taken (longer mirror devices, a drain resistor on leg R, the same at 49 kohm).
+     - psrr at the 45 crossings (make corners); tran on 100 seed-7 samples (make mc SEED=7)
+     - Run. PSRR stays 41.28 dB at that crossing, listed in signoff/pending with the attempts (design/results/psrr_paths.txt). tran gives a figure on the five widest seed-7 samples (design/results/tran_wide_split.txt) and on all 100 in make mc (design/results/mc_seed7.txt).
+   * - N3
+     - The model would still be compared where it was fitted or where a constant passes.
+     - model row cannot fail
+     - As T2, and make model compares the chopped Vref of the three widest-split samples at 45, 50 and 55 % duty.
+     - make model (design/results/model_duty.txt)
+     - Run. The model is within 0.32 mV of the transistors on those nine runs, where a constant is up to 8.8 mV off (design/results/model_duty.txt).
+   * - O3
+     - A CI row cannot pick a mismatch sample.
+     - steps built on one sample cannot run in CI
+     - The model's CI figure stays on nominal unfitted points, and the duty comparison on the widest samples is in make model.
+     - model bench; make model
+     - Done, as T2 and N3.
+   * - O4
+     - The co-simulated start-up could take 90 CPU minutes a corner set and meet signoff's 30-minute limit a run.
+     - CI past its aim; a stopped run fails
+     - One ss_cold run timed first, then profiled: bypass of idle devices and a 500 ns longest step; the bench's limit set to 60 minutes.
+     - design/results/bench_cpu.txt; CI's wall time
+     - Run. 608 s a start-up run at ss_cold against 231 s for the bench clock on the same machine and day, 2.6 times against the aim of about 2, listed in signoff/pending (doc/failures/startup-cosim-cpu.md).
+   * - O5
+     - Half a constant's error at every compared point would flip where the curve crosses 0.600 V.
+     - a flaky gate
+     - The row compares the model's worst error over the unfitted points with the constant's worst over the same points.
+     - model bench
+     - Done. The worst ratio is 0.207 at ss_cold against 0.5 (the sign-off run of 3922a62).
