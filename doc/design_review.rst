@@ -174,7 +174,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - faults check cannot fail
      - Circuit faults go into cells that stay schematic, and a resistor slip goes into the layout script as the layout fault.
      - the two circuit faults of signoff/bandgap.toml and the layout fault of signoff/bgr_res.toml
-     - Run. One of the four units of bgr_mirror's output leg left out cuts the leg's current by 7.9 % and moves Vref from 0.60032 to 0.55294 V (tran at tt), and the model bench predicts 0.55291 V for it. Phase A's delay path bypassed in bgr_clkgen leaves a gap of 0.07 to 0.20 ns. Both were caught in the sign-off run of aad050b.
+     - Run. One of the four units of bgr_mirror's output leg left out cuts the leg's current by 7.9 % and moves Vref from 0.60032 to 0.55294 V (tran at tt), and the model bench predicts 0.55291 V for it. Phase A's delay path bypassed in bgr_clkgen leaves a gap of 0.07 to 0.20 ns. Both were caught in the sign-off run of aad050b. In the sign-off run of 3922a62 both were caught again, the mirror fault at 0.55282 V. The model bench now simulates the faulted circuit and fits the model to it, so the model falls with the mirror fault and its own rows pass.
    * - W3
      - Corner ripple on an extraction has no offset to chop.
      - binding row unshown at the corners
@@ -192,7 +192,7 @@ The design review of the plan found fourteen faults (R1 to R14), and a second re
      - logic rows fail in a clean clone
      - make check builds the flow and the gate netlist before signoff run. The logic bench reads its own fixed parameter file (tests/cases/logic_model.params). A [[rebuilt]] entry compares the committed cells/hoyden_gap.spice with the one just built, and the model bench prints its error under as_printed.
      - .ci/run on a clean clone
-     - Done. .ci/run on a clean clone of aad050b built the flow and the gate netlist, and the rebuilt check found it equal to the committed one (built on 2 cores, rebuilt on 8). The logic and flow rows were met there. The kit's gates carry no junction areas in their SPICE, but no sign-off bench simulates them yet, because the start-up bench still runs bgr_top (doc/failures/startup-gate-level-runtime.md).
+     - Done. .ci/run on a clean clone of aad050b built the flow and the gate netlist, and the rebuilt check found it equal to the committed one (built on 2 cores, rebuilt on 8). The logic and flow rows were met there. The kit's gates carry no junction areas in their SPICE, so the port cells that the start-up bench runs as transistors are taken from the kit's layout with their capacitance extracted, and a second [[rebuilt]] entry holds cells/chop_seq_inner.v to the flow's (both passed in the sign-off run of 3922a62).
    * - T1
      - The kit's flip-flops simulated as transistors in ngspice change state before their clock edge, so the gate-level start-up stalled and the sequencer never ran with the analog.
      - blocks the sequencer's row in the whole part
