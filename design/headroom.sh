@@ -8,6 +8,7 @@ run=${RUN_DIR:-/tmp/hg_runs}/headroom
 out=$design/results/headroom.txt
 jobs=${JOBS:-6}
 mkdir -p "$run" "$design/results"
+source "$design/static_setup.sh"
 
 for process in tt ss ff sf fs; do
   for vdd in 1.62 1.8 1.98; do
@@ -15,16 +16,7 @@ for process in tt ss ff sf fs; do
       for phase in A B; do
         dir=$run/${process}_${vdd}_${temp}_$phase
         mkdir -p "$dir"
-        python3 "$design/header.py" custom --process $process --vdd $vdd --temp $temp > "$dir/header.sp"
-        {
-            echo ".include header.sp"
-            for cell in bgr_bjt bgr_res bgr_mirror bgr_core bgr_amp bgr_startup bgr_delay bgr_clkgen bgr_filter bgr_top; do
-                echo ".include $root/cells/$cell.spice"
-            done
-            if [ $phase = A ]; then echo ".param clk_level=1"; else echo ".param clk_level=0"; fi
-            echo ".include $root/benches/static_start.inc"
-            printf '.control\nsetcs sourcepath = ( $sourcepath %s )\n.endc\n' "$root"
-        } > "$dir/setup.sp"
+        write_static_setup "$dir" "$process" "$vdd" "$temp" "$phase"
         (cd "$dir" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b "$design/headroom.sp" > log.txt 2>&1 || true) &
         while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do sleep 0.5; done
       done

@@ -8,22 +8,14 @@ out=${RESULT:-$design/results/psrr_paths.txt}
 jobs=${JOBS:-3}
 crossings="fs_1.62_-40 tt_1.8_27"
 mkdir -p "$run"
+source "$design/static_setup.sh"
 
 for crossing in $crossings; do
   IFS=_ read -r process vdd temp <<< "$crossing"
   for phase in A B; do
     dir=$run/${crossing}_$phase
     mkdir -p "$dir"
-    python3 "$design/header.py" custom --process "$process" --vdd "$vdd" --temp "$temp" > "$dir/header.sp"
-    {
-        echo ".include header.sp"
-        for cell in bgr_bjt bgr_res bgr_mirror bgr_core bgr_amp bgr_startup bgr_delay bgr_clkgen bgr_filter bgr_top; do
-            echo ".include $root/cells/$cell.spice"
-        done
-        if [ $phase = A ]; then echo ".param clk_level=1"; else echo ".param clk_level=0"; fi
-        echo ".include $root/benches/static_start.inc"
-        printf '.control\nsetcs sourcepath = ( $sourcepath %s )\n.endc\n' "$root"
-    } > "$dir/setup.sp"
+    write_static_setup "$dir" "$process" "$vdd" "$temp" "$phase"
     (cd "$dir" && ngspice -b "$design/psrr_paths.sp" > log.txt 2>&1 || true) &
     while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do sleep 0.5; done
   done

@@ -2,6 +2,8 @@
 import subprocess
 import sys
 
+import pytest
+
 
 def report(*arguments):
     result = subprocess.run([sys.executable, "-m", "measure.report", "typ", *map(str, arguments)],
@@ -27,22 +29,17 @@ def test_typ_needed_figure_printed_twice_fails(cases, tmp_path):
     assert returncode == 1 and stdout == "" and "more than once" in stderr
 
 
-def test_typ_garbled_range(cases, tmp_path):
-    garbled = tmp_path / "tran.log"
-    garbled.write_text((cases / "typ.tran.log").read_text().replace("0.60016..0.60018", "0.60016..x"))
-    returncode, stdout, stderr = report(garbled, cases / "typ.startup.log")
-    assert returncode == 1 and stdout == "" and "unreadable" in stderr
-
-
 def test_typ_missing_log(cases, tmp_path):
     returncode, stdout, stderr = report(cases / "typ.tran.log", tmp_path / "none.log")
     assert returncode == 1 and stdout == "" and "no such file" in stderr
 
 
-def test_typ_garbled_figure(cases, tmp_path):
-    garbled = tmp_path / "tran.log"
-    garbled.write_text((cases / "typ.tran.log").read_text().replace("idd_ua=21.085", "idd_ua=2x1"))
-    returncode, stdout, stderr = report(garbled, cases / "typ.startup.log")
+@pytest.mark.parametrize("text, garbled", [("idd_ua=21.085", "idd_ua=2x1"),
+                                           ("0.60016..0.60018", "0.60016..x")])
+def test_typ_garbled_figure(cases, tmp_path, text, garbled):
+    log = tmp_path / "tran.log"
+    log.write_text((cases / "typ.tran.log").read_text().replace(text, garbled))
+    returncode, stdout, stderr = report(log, cases / "typ.startup.log")
     assert returncode == 1 and stdout == "" and "unreadable" in stderr
 
 
