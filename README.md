@@ -51,7 +51,7 @@ bias_ok is internal. It rises once the core carries its PTAT current, and while 
 
 ## Results
 
-All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a clean clone of commit 3922a62 (2026-12-26, with an empty HOME), which was green in 43 min 14 s of wall time and 206 CPU minutes on eight cores. That is over the 30-minute aim, and the machine was shared: `make mc` and `make model` ran beside it, at the lowest priority for its last 15 minutes. The six start-up runs on hoyden_gap took most of it. Each figure is the worst over the row's corners (tt, ss_cold, ff_hot) or samples (30 mismatch samples at tt). Every transistor run simulated bgr_bjt, bgr_res and bgr_amp from their extraction and the other blocks from their schematics, and the start-up runs chop_seq's logic in Icarus inside ngspice. signoff words each such row "on the schematic" because five blocks stay schematic, and the table tags that mix as extracted core. The logic and flow rows judge chop_seq in Icarus and in the flow's reports. The verdict was SIGNOFF PASS for every configuration, with 258 tests passed. Only SIGNOFF PASS is signed off. The project's own open items in signoff/pending hold no row of the specification.
+All figures below come from `signoff run signoff/bandgap.toml` in `.ci/run` on a clean clone of commit 3922a62 (2026-12-26, with an empty HOME), which was green in 43 min 14 s of wall time and 206 CPU minutes on eight cores. That is over the 30-minute aim, and the machine was shared: `make mc` and `make model` ran beside it, at the lowest priority for its last 15 minutes. The six start-up runs on hoyden_gap took most of it. A second run on a clean clone of 9f3c3e6, whose changes after 3922a62 are the typ summary's reading of repeated figures and recorded results, was green in 35 min 3 s (213 CPU minutes) with nothing else on the machine, 260 tests passed and the same table to the printed digits. Each figure is the worst over the row's corners (tt, ss_cold, ff_hot) or samples (30 mismatch samples at tt). Every transistor run simulated bgr_bjt, bgr_res and bgr_amp from their extraction and the other blocks from their schematics, and the start-up runs chop_seq's logic in Icarus inside ngspice. signoff words each such row "on the schematic" because five blocks stay schematic, and the table tags that mix as extracted core. The logic and flow rows judge chop_seq in Icarus and in the flow's reports. The verdict was SIGNOFF PASS for every configuration, with 258 tests passed. Only SIGNOFF PASS is signed off. The project's own open items in signoff/pending hold no row of the specification.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
