@@ -158,7 +158,7 @@ The plots come from `$PYTHON_EXE doc/plot_layout.py` after `make layout`. The am
 
 The PSRR at 1.62 V and -40 C is set by the mirror's output leg, not the amplifier. Legs A and B keep only about 0.43 V of Vsd there, and their larger output conductance leaves leg R to follow the supply. Three attempts to raise it to 46 dB (longer mirror devices, a drain resistor on leg R at two values) each cost another row or failed at the hot crossings, and none is in the design (design/results/psrr_paths.txt). The gap at the worst sign-off case (ff_hot at 1.62 V) is 12.90, 13.02 and 13.29 ns with nocgen's maximum step at 5, 2.5 and 1.25 ns, so the bench's figure is the circuit's within 0.4 ns (design/results/gap_step.txt). Every device that must be saturated keeps at least 54 mV above Vdsat at every crossing in both phases (design/results/headroom.txt). Each block's shortest bench at ss_cold, at ff_hot with 1.62 V, and with the passives against the transistors (ss with low R and C, ff with high) met every row (design/results/crossing_runs.txt, on the circuit before the 2.85 um units).
 
-`make mc SEED=7` runs op and tran on 100 mismatch samples at tt with the drawn core extracted. The last run, on commit d6e5f88 (the circuit of the CI run), gives a sigma of 1.10 mV for the mean of the static phases and 1.24 mV for the chopped Vref, over a static phase split of 59 mV rms, and tran gives a figure on every sample (design/results/mc_seed7.txt, 218 CPU minutes on a shared machine). The widest sample, 170 mV apart, chops to 2.24 mV from its static mean with 130 uVpp of ripple. The chopping error grows with the square of the split and would reach the specification's 3 mV near 180 mV, about 3.3 sigma of the pair's offset. Run again, the same seed gives the same samples to the printed digits and seed 8 gives others (design/results/mc_repeat.txt, on the circuit before the 2.85 um units). The specification binds sigma on the schematic: the sign-off's 30 samples give 1.118 mV with every cell from its schematic and 1.070 mV on the extracted core, so the 3 mV row and the 1.5 mV stretch are met with margin.
+`make mc SEED=7` runs op and tran on 100 mismatch samples at tt with the drawn core extracted. The last run, on commit d6e5f88 (the circuit of the CI run), gives a sigma of 1.10 mV for the mean of the static phases and 1.24 mV for the chopped Vref, over a static phase split of 59 mV rms, and tran gives a figure on every sample (design/results/mc_seed7.txt, 218 CPU minutes on a shared machine). The widest sample, 170 mV apart, chops to 2.24 mV from its static mean with 130 uVpp of ripple. The chopping error grows with the square of the split and would reach the specification's 3 mV near 180 mV, about 3.3 sigma of the pair's offset. Run again, the same seed gives the same samples to the printed digits and seed 8 gives others (design/results/mc_repeat.txt, on the circuit before the 2.85 um units). The specification binds sigma on the schematic: the sign-off's 30 samples give 1.118 mV with every cell from its schematic (`signoff sim signoff/bandgap.toml op --corner tt --samples 30 --schematic` on the circuit of bffe15c, printed and not kept in design/results) and 1.070 mV on the extracted core (the CI run above), so the 3 mV row and the 1.5 mV stretch are met with margin.
 
 The stretch sigma was reached by resistor area, not by the mirror. Sigma by device group on the sign-off's 30 samples, before the change (design/results/sigma_contributions.txt, `make design-sigma`), put mirror leg R first with 0.69 mV, legs A and B at 0.57 mV, R1b and R1a at 0.53 and 0.50 mV and the BJT ratio at 0.41 mV, out of 1.39 mV. More gate area on the mirror slowed the loop (phase margin 48 to 57 degrees at tt) and pushed the widest seed-7 sample's chopping error to 3.34 mV, because every mirror gate hangs on vg (doc/failures/sigma-mirror-gate-area.md). The resistors held 40 % of the variance, so the mirror's degeneration and every bgr_res unit became 2.85 um wide res_high_po of four times the area at the same resistance.
 
