@@ -586,7 +586,10 @@ def read_drift_samples(folder):
             curves.append((temp, vref))
         if curves[0][0].shape != curves[1][0].shape or np.any(curves[0][0] != curves[1][0]):
             raise MeasureError(f"{run}: phases A and B were not run at the same temperatures")
-        drift = read_log_values(run / "post.log", ("drift_ppm",))["drift_ppm"]
+        # the drift post refuses a false operating point itself, and then prints no drift
+        if spoiled is None and "drift_ppm" not in (run / "post.log").read_text(errors="replace"):
+            spoiled = "the drift bench gave no figure (see its post.log)"
+        drift = None if spoiled else read_log_values(run / "post.log", ("drift_ppm",))["drift_ppm"]
         found.append((name, drift, curves[0][0], (curves[0][1] + curves[1][1]) / 2, spoiled))
     return found
 
@@ -651,7 +654,7 @@ def yield_record(args):
     names = [name for name, _ in samples]
     if [name for name, *_ in drift_samples] != names:
         raise MeasureError(f"{args.drift}: the drift run's samples are not those of {args.mismatch}")
-    drift_transistors = np.array([drift for _, drift, _, _, _ in drift_samples])
+    drift_transistors = np.array([np.nan if drift is None else drift for _, drift, _, _, _ in drift_samples])
     spoiled = {name: reason for name, _, _, _, reason in drift_samples if reason}
     valid = np.array([name not in spoiled for name in names])
     if np.count_nonzero(valid) < 2:

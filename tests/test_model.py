@@ -513,7 +513,7 @@ def test_tran_figures_without_vr_fail(tmp_path):
         model.read_tran_figures(tmp_path)
 
 
-def write_drift_sample(folder, name, drift, offset, false_point=None):
+def write_drift_sample(folder, name, drift, offset, false_point=None, post=None):
     run = folder / "spec" / "drift" / f"tt_sample_{name}"
     run.mkdir(parents=True)
     for phase, sign in (("a", 1), ("b", -1)):
@@ -522,7 +522,7 @@ def write_drift_sample(folder, name, drift, offset, false_point=None):
             vref[0] = false_point
         write_wrdata(run / f"drift_{phase}.txt", ("temp", "vref", "ptat", "bias_ok"), model.DRIFT_TEMPS_C[::-1],
                      vref, np.full(11, 0.05), np.full(11, 1.8))
-    (run / "post.log").write_text(f"drift_ppm = {drift}\n")
+    (run / "post.log").write_text(post if post is not None else f"drift_ppm = {drift}\n")
 
 
 def test_drift_samples(tmp_path):
@@ -530,10 +530,18 @@ def test_drift_samples(tmp_path):
     write_drift_sample(tmp_path, "70001", 19.0, 0.02)
     write_drift_sample(tmp_path, "70003", 5.9e12, 0.06, false_point=-8.9e8)
     found = model.read_drift_samples(tmp_path)
-    assert [(name, drift) for name, drift, _, _, _ in found] == [("70001", 19.0), ("70002", 21.5), ("70003", 5.9e12)]
+    assert [(name, drift) for name, drift, _, _, _ in found] == [("70001", 19.0), ("70002", 21.5), ("70003", None)]
     assert found[0][3] == pytest.approx(curve(model.DRIFT_TEMPS_C))
     assert found[0][4] is None and found[1][4] is None
     assert found[2][4] == "phase B at 85 C gives -8.9e+08 V"
+
+
+def test_drift_sample_refused_by_its_post(tmp_path):
+    write_drift_sample(tmp_path, "70001", 19.0, 0.02)
+    write_drift_sample(tmp_path, "70004", None, 0.01, post="vdd_v = 1.8\n")
+    found = model.read_drift_samples(tmp_path)
+    assert found[0][1] == 19.0 and found[0][4] is None
+    assert found[1][1] is None and "gave no figure" in found[1][4]
 
 
 def test_drift_samples_missing_fails(tmp_path):
